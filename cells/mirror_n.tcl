@@ -1,0 +1,12 @@
+source [file join [file dirname [info script]] .. primitives cascode_mirror.tcl]
+
+set mirror [lp::cascode_mirror lp_mirror_n n 13.5 20 8 16 16 -cfingers 2 \
+    -nets {g G vc VC in IN out OUT rail VSS}]
+
+lp::start_cell mirror_n
+lp::place mirror_n lp_mirror_n 0 0
+dict for {net box} [dict get $mirror ports] {
+    lp::pin $net m1 {*}$box
+}
+
+lp::write_gds mirror_n

@@ -1,0 +1,239 @@
+source [file join [file dirname [info script]] lib.tcl]
+
+# One row of g5v0d10v5 fingers, all of width w and length l (um), in the order of
+# pattern. Letter D is a dummy finger, whose gate, source and drain are all on the
+# rail net; every other letter names a device in nets, as {g GATE s SOURCE d DRAIN}.
+# Gates are contacted below the diffusion. Each net gets one horizontal metal1 track
+# across the whole row: gate nets below, the rest above unless listed in -below.
+# Neighbouring fingers that share no net get a break in the diffusion.
+#
+# Returns a dict with the cell, its box, the diffusion box and {net {y1 y2}} of the
+# tracks, all in internal units (5 nm).
+proc lp::device_row {cell type w l pattern nets args} {
+    set opt [lp::options {rail "" below {} above {}} $args]
+    lp::check_cell cell $cell lp_row_
+    lp::check_type type $type
+    set width [lp::check_width w $w]
+    set length [lp::check_length l $l]
+    set rail [dict get $opt rail]
+
+    # PATTERN
+    if {![regexp {^[A-Za-z]+$} $pattern]} {
+        lp::refuse pattern $pattern "a pattern is a string of letters"
+    }
+    if {[string index $pattern 0] ne "D" || [string index $pattern end] ne "D"} {
+        lp::refuse pattern $pattern "a pattern starts and ends with a dummy finger D"
+    }
+    if {[llength $nets] % 2} {
+        lp::refuse nets $nets "nets is a dict of letter {g NET s NET d NET}"
+    }
+    foreach letter [split $pattern ""] {
+        if {$letter eq "D"} {
+            if {$rail eq ""} {
+                lp::refuse rail $rail "dummy fingers need a rail net"
+            }
+            lp::check_net rail $rail
+            continue
+        }
+        if {![dict exists $nets $letter]} {
+            lp::refuse pattern $pattern "letter $letter has no entry in nets"
+        }
+        set device [dict get $nets $letter]
+        if {[llength $device] % 2} {
+            lp::refuse nets $device "letter $letter needs {g NET s NET d NET}"
+        }
+        foreach role {g s d} {
+            if {![dict exists $device $role]} {
+                lp::refuse nets $device "letter $letter has no $role net"
+            }
+            lp::check_net "$letter.$role" [dict get $device $role]
+        }
+    }
+
+    # TERMINALS
+    # Each finger is placed source-left or drain-left, choosing the order that
+    # needs the fewest diffusion breaks.
+    set ends {}
+    set gates {}
+    foreach letter [split $pattern ""] {
+        if {$letter eq "D"} {
+            lappend ends [list [list $rail $rail]]
+            lappend gates $rail
+        } else {
+            set device [dict get $nets $letter]
+            set s [dict get $device s]
+            set d [dict get $device d]
+            lappend ends [list [list $s $d] [list $d $s]]
+            lappend gates [dict get $device g]
+        }
+    }
+    set chosen [lp::fewest_breaks $ends]
+
+    # TRACKS
+    set below [dict get $opt below]
+    set above [dict get $opt above]
+    foreach net $gates {
+        if {$net ni $below && $net ni $above} {
+            lappend below $net
+        }
+    }
+    foreach pair $chosen {
+        foreach net $pair {
+            if {$net ni $below && $net ni $above} {
+                lappend above $net
+            }
+        }
+    }
+    foreach net $gates {
+        if {$net in $above} {
+            lp::refuse above $above "gate net $net is contacted below the row"
+        }
+    }
+    foreach net $below {
+        if {$net in $above} {
+            lp::refuse below $below "net $net is both below and above"
+        }
+    }
+
+    set sd 58           ;# source/drain strip: 0.17 um contact and 0.06 um to each gate
+    set gap 60          ;# diffusion break
+    set endcap 26
+    set track 60
+    set pitch 120
+    set y_below [expr {-143}]
+    set y_above [expr {$width + 66}]
+    set tracks {}
+    set k 0
+    foreach net $below {
+        set top [expr {$y_below - $pitch * $k}]
+        dict set tracks $net [list [expr {$top - $track}] $top]
+        incr k
+    }
+    set k 0
+    foreach net $above {
+        set bottom [expr {$y_above + $pitch * $k}]
+        dict set tracks $net [list $bottom [expr {$bottom + $track}]]
+        incr k
+    }
+
+    # FINGER PLACES
+    # strips holds {x net} of every source/drain strip; islands holds diffusion spans.
+    set strips {}
+    set islands {}
+    set fingers {}
+    set x 0
+    set start 0
+    set previous ""
+    foreach pair $chosen gate $gates {
+        lassign $pair left right
+        if {$previous ne "" && $previous ne $left} {
+            lappend strips [list $x $previous]
+            lappend islands [list $start [expr {$x + $sd}]]
+            set x [expr {$x + $sd + $gap}]
+            set start $x
+        }
+        lappend strips [list $x $left]
+        set x [expr {$x + $sd}]
+        lappend fingers [list $x $gate]
+        set x [expr {$x + $length}]
+        set previous $right
+    }
+    lappend strips [list $x $previous]
+    set x_end [expr {$x + $sd}]
+    lappend islands [list $start $x_end]
+
+    if {$type eq "n"} {
+        set diffusion mvndiff
+        set contact mvndc
+    } else {
+        set diffusion mvpdiff
+        set contact mvpdc
+    }
+
+    lp::start_cell $cell
+
+    # DIFFUSION AND GATES
+    foreach island $islands {
+        lassign $island a b
+        lp::paint_box $diffusion $a 0 $b $width
+    }
+    foreach finger $fingers {
+        lassign $finger gx net
+        lp::paint_box poly $gx -103 [expr {$gx + $length}] [expr {$width + $endcap}]
+        set cx [expr {$gx + $length / 2}]
+        lp::paint_box pc [expr {$cx - 17}] -87 [expr {$cx + 17}] -53
+        lassign [dict get $tracks $net] t1 t2
+        lp::paint_box locali [expr {$cx - 17}] $t1 [expr {$cx + 17}] -37
+        lp::paint_box mcon [expr {$cx - 17}] [expr {($t1 + $t2) / 2 - 17}] [expr {$cx + 17}] [expr {($t1 + $t2) / 2 + 17}]
+    }
+
+    # SOURCE AND DRAIN STRIPS
+    foreach strip $strips {
+        lassign $strip sx net
+        set cx [expr {$sx + $sd / 2}]
+        lp::paint_box $contact [expr {$cx - 17}] 12 [expr {$cx + 17}] [expr {$width - 12}]
+        lassign [dict get $tracks $net] t1 t2
+        if {$net in $above} {
+            lp::paint_box locali [expr {$cx - 17}] -4 [expr {$cx + 17}] $t2
+        } else {
+            lp::paint_box locali [expr {$cx - 17}] $t1 [expr {$cx + 17}] [expr {$width + 4}]
+        }
+        lp::paint_box mcon [expr {$cx - 17}] [expr {($t1 + $t2) / 2 - 17}] [expr {$cx + 17}] [expr {($t1 + $t2) / 2 + 17}]
+    }
+
+    # TRACKS
+    dict for {net span} $tracks {
+        lassign $span t1 t2
+        lp::paint_box m1 0 $t1 $x_end $t2
+        lp::label_box $net m1 0 $t1 $x_end $t2
+    }
+
+    set y_low [lindex [dict get $tracks [lindex $below end]] 0]
+    set y_high [expr {$width + $endcap}]
+    if {[llength $above]} {
+        set y_high [lindex [dict get $tracks [lindex $above end]] 1]
+    }
+    return [dict create cell $cell type $type box [list 0 $y_low $x_end $y_high] \
+        diffusion [list 0 0 $x_end $width] tracks $tracks below $below above $above \
+        fingers [llength $fingers] breaks [expr {[llength $islands] - 1}]]
+}
+
+# ends holds, for each finger, its choices of {left right} nets. Returns the choice
+# for each finger that leaves the fewest places where neighbours differ.
+proc lp::fewest_breaks {ends} {
+    set cost {}
+    set back {}
+    set previous {}
+    foreach choices $ends {
+        set here {}
+        set from {}
+        foreach choice $choices {
+            set best 0
+            set best_k -1
+            for {set k 0} {$k < [llength $previous]} {incr k} {
+                set total [expr {[lindex $cost $k] + ([lindex $previous $k 1] ne [lindex $choice 0])}]
+                if {$best_k < 0 || $total < $best} {
+                    set best $total
+                    set best_k $k
+                }
+            }
+            lappend here $best
+            lappend from $best_k
+        }
+        lappend back $from
+        set cost $here
+        set previous $choices
+    }
+    set k 0
+    for {set i 1} {$i < [llength $cost]} {incr i} {
+        if {[lindex $cost $i] < [lindex $cost $k]} {
+            set k $i
+        }
+    }
+    set picked {}
+    for {set i [expr {[llength $ends] - 1}]} {$i >= 0} {incr i -1} {
+        set picked [linsert $picked 0 [lindex $ends $i $k]]
+        set k [lindex $back $i $k]
+    }
+    return $picked
+}

@@ -1,0 +1,222 @@
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {pass error}
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. primitives cascode_mirror.tcl]
+
+set serial 0
+proc fresh {prefix} {
+    incr ::serial
+    return ${prefix}t$::serial
+}
+
+proc row {args} {
+    lp::device_row [fresh lp_row_] {*}$args
+}
+
+proc ring {args} {
+    lp::guard_ring [fresh lp_ring_] {*}$args
+}
+
+proc mirror {args} {
+    lp::cascode_mirror [fresh lp_mirror_] {*}$args
+}
+
+set one {A {g G s S d D}}
+
+# DEVICE ROW LIMITS
+test row-l-over {a channel just over 20 um} -body {
+    row n 1 20.005 DAD $one -rail S
+} -returnCodes error -match glob -result {parameter l: longer than 20*}
+
+test row-l-max {a 20 um channel} -body {
+    dict get [row n 1 20 DAD $one -rail S] fingers
+} -result 3
+
+test row-l-under {a channel just under 0.5 um} -body {
+    row n 1 0.495 DAD $one -rail S
+} -returnCodes error -match glob -result {parameter l: shorter than 0.5*}
+
+test row-l-min {a 0.5 um channel} -body {
+    dict get [row p 1 0.5 DAD $one -rail S] fingers
+} -result 3
+
+test row-w-under {a finger just under 0.42 um} -body {
+    row n 0.415 1 DAD $one -rail S
+} -returnCodes error -match glob -result {parameter w: narrower than 0.42*}
+
+test row-w-min {a 0.42 um finger} -body {
+    dict get [row n 0.42 1 DAD $one -rail S] fingers
+} -result 3
+
+test row-w-grid {a width off the 5 nm grid} -body {
+    row n 1.002 1 DAD $one -rail S
+} -returnCodes error -match glob -result {parameter w: not on the 5 nm grid*}
+
+test row-w-on-grid {a width one grid step away} -body {
+    dict get [row n 1.005 1 DAD $one -rail S] fingers
+} -result 3
+
+test row-l-grid {a length off the 5 nm grid} -body {
+    row n 1 1.0001 DAD $one -rail S
+} -returnCodes error -match glob -result {parameter l: not on the 5 nm grid*}
+
+test row-w-text {a width that is not a number} -body {
+    row n abc 1 DAD $one -rail S
+} -returnCodes error -match glob -result {parameter w: not a number*}
+
+test row-l-empty {an empty length} -body {
+    row n 1 {} DAD $one -rail S
+} -returnCodes error -match glob -result {parameter l: not a number*}
+
+test row-w-nan {a width of nan} -body {
+    row n nan 1 DAD $one -rail S
+} -returnCodes error -match glob -result {parameter w: not a number*}
+
+test row-type {a device type that is neither n nor p} -body {
+    row x 1 1 DAD $one -rail S
+} -returnCodes error -match glob -result {parameter type:*}
+
+test row-pattern-digit {a pattern with a digit} -body {
+    row n 1 1 DA1D $one -rail S
+} -returnCodes error -match glob -result {parameter pattern: a pattern is a string of letters*}
+
+test row-pattern-no-dummy {a pattern without a dummy at its start} -body {
+    row n 1 1 AD $one -rail S
+} -returnCodes error -match glob -result {parameter pattern: a pattern starts and ends with a dummy*}
+
+test row-pattern-letter {a letter with no nets} -body {
+    row n 1 1 DABD $one -rail S
+} -returnCodes error -match glob -result {parameter pattern: letter B has no entry*}
+
+test row-nets-role {a device without a drain net} -body {
+    row n 1 1 DAD {A {g G s S}} -rail S
+} -returnCodes error -match glob -result {parameter nets: letter A has no d net*}
+
+test row-net-name {a net name with a space} -body {
+    row n 1 1 DAD {A {g {G 1} s S d D}} -rail S
+} -returnCodes error -match glob -result {parameter A.g:*}
+
+test row-rail {dummies without a rail} -body {
+    row n 1 1 DAD $one
+} -returnCodes error -match glob -result {parameter rail: dummy fingers need a rail*}
+
+test row-option {an unknown option} -body {
+    row n 1 1 DAD $one -rail S -rial S
+} -returnCodes error -match glob -result {parameter rial: no such option*}
+
+test row-cell-prefix {a row cell without its prefix} -body {
+    lp::device_row row_x n 1 1 DAD $one -rail S
+} -returnCodes error -match glob -result {parameter cell: the cell name must start with lp_row_*}
+
+# DEVICE ROW BREAKS
+test row-mirror-breaks {AABBBBAA has its rail on every outer strip} -body {
+    dict get [row n 1 1 DAABBBBAAD {A {g G s S d X} B {g G s S d Y}} -rail S] breaks
+} -result 0
+
+test row-abba-breaks {ABBA ends on drains, so each dummy stands apart} -body {
+    dict get [row n 1 1 DABBAD {A {g G s S d X} B {g G s S d Y}} -rail S] breaks
+} -result 2
+
+test row-cascode-breaks {cascodes share no net, so every neighbour is a break} -body {
+    dict get [row n 1 4 DABD {A {g C s X d P} B {g C s Y d Q}} -rail S] breaks
+} -result 3
+
+# GUARD RING LIMITS
+test ring-tap-under {a ring just narrower than 0.5 um} -body {
+    ring ptap 0 0 2 2 -tap 0.495
+} -returnCodes error -match glob -result {parameter tap: a ring narrower than 0.5 um*}
+
+test ring-tap-min {a 0.5 um ring} -body {
+    dict get [ring ptap 0 0 2 2 -tap 0.5] tap
+} -result 100
+
+test ring-tap-over {a ring just wider than 5 um} -body {
+    ring nwell 0 0 2 2 -tap 5.005
+} -returnCodes error -match glob -result {parameter tap: wider than 5 um*}
+
+test ring-tap-max {a 5 um ring} -body {
+    dict get [ring nwell 0 0 2 2 -tap 5] tap
+} -result 1000
+
+test ring-hole-under {a hole just under 1 um} -body {
+    ring ptap 0 0 0.995 2
+} -returnCodes error -match glob -result {parameter x2:*}
+
+test ring-hole-min {a 1 um hole} -body {
+    dict get [ring ptap 0 0 1 1] hole
+} -result {0 0 200 200}
+
+test ring-kind {a ring kind that does not exist} -body {
+    ring nokit 0 0 2 2
+} -returnCodes error -match glob -result {parameter kind:*}
+
+test ring-grid {a hole corner off the 5 nm grid} -body {
+    ring ptap 0.001 0 2 2
+} -returnCodes error -match glob -result {parameter x1: not on the 5 nm grid*}
+
+test ring-bar-close {a bar that leaves less than 1 um below it} -body {
+    ring ptap 0 0 4 4 -bars 0.995
+} -returnCodes error -match glob -result {parameter bars:*}
+
+test ring-bar {a bar that leaves 1 um below it} -body {
+    dict get [ring ptap 0 0 4 4 -bars 1] bars
+} -result 200
+
+# CASCODE MIRROR LIMITS
+test mirror-cl-under {a cascode just under 4 um} -body {
+    mirror n 2 2 4 2 3.995
+} -returnCodes error -match glob -result {parameter cl: a cascode shorter than 4 um*}
+
+test mirror-cl-min {a 4 um cascode} -body {
+    dict get [mirror n 2 2 4 2 4] mirror_pattern
+} -result DAABBBBAAD
+
+test mirror-l-over {a mirror channel just over 20 um} -body {
+    mirror n 2 20.005 4 2 4
+} -returnCodes error -match glob -result {parameter l: longer than 20*}
+
+test mirror-w-over {a finger just over 24 um} -body {
+    mirror p 24.005 2 4 2 4
+} -returnCodes error -match glob -result {parameter w: wider than 24 um*}
+
+test mirror-w-max {a 24 um finger} -body {
+    dict get [mirror p 24 2 4 2 4] cascode_pattern
+} -result DABD
+
+test mirror-cw-under {a cascode finger just under 0.42 um} -body {
+    mirror n 2 2 4 0.415 4
+} -returnCodes error -match glob -result {parameter cw: narrower than 0.42*}
+
+test mirror-fingers-zero {no fingers} -body {
+    mirror n 2 2 0 2 4
+} -returnCodes error -match glob -result {parameter fingers: outside 1 to 200*}
+
+test mirror-fingers-one {one finger each} -body {
+    dict get [mirror n 2 2 1 2 4] mirror_pattern
+} -result DABD
+
+test mirror-fingers-text {a finger count that is not a whole number} -body {
+    mirror n 2 2 2.5 2 4
+} -returnCodes error -match glob -result {parameter fingers: not a whole number*}
+
+test mirror-ratio {a ratio of 1:3} -body {
+    dict get [mirror n 2 2 2 2 4 -ratio 3] mirror_pattern
+} -result DABBBABBBD
+
+test mirror-pattern-count {a pattern that does not hold the fingers asked for} -body {
+    mirror n 2 2 4 2 4 -pattern AABB
+} -returnCodes error -match glob -result {parameter pattern: the mirror row must hold 4 A*}
+
+test mirror-nets {nets without a rail} -body {
+    mirror n 2 2 4 2 4 -nets {g G vc VC in IN out OUT}
+} -returnCodes error -match glob -result {parameter nets: no rail net*}
+
+test mirror-diode {a diode flag that is not 0 or 1} -body {
+    mirror n 2 2 4 2 4 -diode yes
+} -returnCodes error -match glob -result {parameter diode:*}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

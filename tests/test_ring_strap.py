@@ -1,0 +1,113 @@
+import contextlib
+import io
+import os
+import sys
+import tempfile
+import unittest
+
+here = os.path.dirname(os.path.abspath(__file__))
+sys.path[:0] = [os.path.join(here, "..", "checks"), os.path.join(here, "cases")]
+
+import ring_gds
+import ring_strap
+
+SHEET = ring_strap.sheet_resistance(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def width_for(ohm, height, strap):
+    """Outer width whose strap resistance is ohm, rounded to the 5 nm grid."""
+    width = 2 * strap * ohm / SHEET - (height - strap) + strap
+    return round(width / 0.005) * 0.005
+
+
+class RingStrapTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def path(self, name):
+        return os.path.join(self.folder.name, name)
+
+    def run_check(self, *paths, limit=20):
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            code = ring_strap.main(["--max", str(limit), *paths])
+        return code, out.getvalue()
+
+    def test_small_ring_passes(self):
+        gds = ring_gds.write(self.path("small.gds"), [("lp_ring_small", 5.25, 5.25, 0.6, 0)])
+        code, text = self.run_check(gds)
+        self.assertEqual(code, 0, text)
+        expected = SHEET * (4.65 + 4.65) / 0.6 / 2
+        self.assertIn(f"strap_ohm = {expected:.3f}", text)
+
+    def test_just_over_limit_fails(self):
+        width = width_for(20.05, 3.0, 0.6)
+        gds = ring_gds.write(self.path("over.gds"), [("lp_ring_long", width, 3.0, 0.6, 0)])
+        code, text = self.run_check(gds)
+        self.assertEqual(code, 1, text)
+        self.assertIn("above 20 Ohm", text)
+
+    def test_just_under_limit_passes(self):
+        width = width_for(19.95, 3.0, 0.6)
+        gds = ring_gds.write(self.path("under.gds"), [("lp_ring_long", width, 3.0, 0.6, 0)])
+        code, text = self.run_check(gds)
+        self.assertEqual(code, 0, text)
+
+    def test_worst_ring_in_either_order(self):
+        short = ("lp_ring_short", 6.0, 3.0, 0.6, 0)
+        long = ("lp_ring_long", width_for(30, 3.0, 0.6), 3.0, 0.6, 0)
+        for order in ([short, long], [long, short]):
+            gds = ring_gds.write(self.path("two.gds"), order)
+            code, text = self.run_check(gds)
+            self.assertEqual(code, 1, text)
+            self.assertIn("lp_ring_long has 30.0", text)
+
+    def test_worst_over_files_in_either_order(self):
+        small = ring_gds.write(self.path("a.gds"), [("lp_ring_a", 6.0, 3.0, 0.6, 0)])
+        large = ring_gds.write(self.path("b.gds"), [("lp_ring_b", width_for(15, 3.0, 0.6), 3.0, 0.6, 0)])
+        for paths in ([small, large], [large, small]):
+            code, text = self.run_check(*paths)
+            self.assertEqual(code, 0, text)
+            self.assertIn("worst 15.0", text)
+            self.assertIn("lp_ring_b", text.splitlines()[-1])
+
+    def test_open_ring_fails(self):
+        gds = ring_gds.write(self.path("open.gds"), [("lp_ring_open", 6.0, 3.0, 0.6, 0.005)])
+        code, text = self.run_check(gds)
+        self.assertEqual(code, 1, text)
+        self.assertIn("not closed", text)
+
+    def test_no_ring_fails(self):
+        gds = ring_gds.write(self.path("none.gds"), [("lp_row_plain", 6.0, 3.0, 0.6, 0)])
+        code, text = self.run_check(gds)
+        self.assertEqual(code, 1, text)
+        self.assertIn("no ring cell", text)
+
+    def test_missing_file_fails(self):
+        code, text = self.run_check(self.path("absent.gds"))
+        self.assertEqual(code, 1, text)
+        self.assertIn("no such file", text)
+
+    def test_empty_file_fails(self):
+        open(self.path("empty.gds"), "w").close()
+        code, text = self.run_check(self.path("empty.gds"))
+        self.assertEqual(code, 1, text)
+        self.assertIn("empty", text)
+
+    def test_text_file_fails(self):
+        with open(self.path("text.gds"), "w") as handle:
+            handle.write("this is not a layout\n" * 20)
+        code, text = self.run_check(self.path("text.gds"))
+        self.assertEqual(code, 1, text)
+        self.assertIn("not a layout", text)
+
+    def test_missing_sheet_resistance_fails(self):
+        with self.assertRaises(ring_strap.CheckError):
+            ring_strap.sheet_resistance(self.path("nokit"))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,46 @@
+# Limpa
+
+Limpa is a library of analog layout primitives for the SkyWater SKY130 process, written as
+Magic 8.3 Tcl generators: a device row, a cascode mirror with dummies and interdigitation,
+and p-tap and n-well guard rings. Blocks are built from these primitives only, using
+`sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at 3.3 V and
+`sky130_fd_pr__res_high_po`. The first block will be a unified potentiostat for
+amperometric glucose sensors.
+
+## Set-up
+
+Both commands are run from the repository root on a machine with the tools below.
+
+```
+make signoff     # builds every layout and netlist from source and runs sign-off
+make test        # the project's own tests and checks, then sign-off, as CI runs it
+```
+
+`bash .ci/run` installs what is missing, sets a private empty HOME, runs `make test` and
+prints the open rows of `signoff/pending`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 | the generators, and GDS output |
+| `signoff` | the project's sign-off: KLayout and Magic DRC, netgen LVS, Magic extraction and the ngspice benches over corners and mismatch |
+| ngspice | benches, through `signoff` |
+| KLayout (the `klayout` Python module of `$PYTHON_EXE`) | the project's own layout checks |
+| the SKY130A PDK under `$PDK_ROOT` | models, Magic technology and rule decks |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means a configuration is signed off.
+`SIGNOFF OPEN` means every failing item is listed in `signoff/pending` with its reason, and
+is not a sign-off.
+
+## Layout
+
+| Folder | Holds |
+|---|---|
+| `primitives/` | one Magic Tcl generator per primitive, and their shared helpers |
+| `cells/` | sized primitive instances: a short Tcl call and a SPICE schematic each |
+| `benches/` | ngspice decks that `signoff` runs on the extracted netlists |
+| `checks/` | the project's own layout checks |
+| `signoff/` | configurations, the locked limits and the pending list |
+| `tests/` | tests of the generators and checks; `tests/cases/` holds inputs we write |
+| `doc/` | design notes |
