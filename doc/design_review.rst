@@ -41,15 +41,17 @@ First review
      - Sizes from kit Monte Carlo at 100 nA and -40 C, aiming at 3 sigma plus systematic
        of 2.5 %: more area in the negative path, low W/L in the return mirror, every
        cascode at L of at least 4 um.
-     - The mirror instances ``mirror_n`` and ``mirror_p`` are sized from kit Monte Carlo
-       and signed off with ``signoff run signoff/primitives.toml``: rows
-       ``mirror_n_error_mc`` and ``mirror_p_error_mc`` (30 samples at tt), the project's
-       ``mirror_n_error_mc_cold`` and ``mirror_p_error_mc_cold`` (30 samples at ss_cold and
-       fs_cold), and the sigma rows. The generator refuses a cascode shorter than 4 um,
-       and each mirror bench prints ``sub_rise_pct``, the rise of the output current from
-       1.65 V to 2.65 V at 100 nA, which carries the copy cascode's substrate current. The
-       block rows ``copy_error_mc`` and ``copy_error_mc_cold`` are pending until the
-       ``dc`` bench exists.
+     - The mirror instances ``mirror_n`` and ``mirror_p`` were sized from 300-sample kit
+       Monte Carlo runs on the schematic at tt, ss_cold and fs_cold, and are signed off by
+       ``signoff run signoff/primitives.toml``. Its rows ``mirror_n_error_mc`` and
+       ``mirror_p_error_mc`` (30 samples at tt) and the project's ``mirror_n_error_mc_cold``
+       and ``mirror_p_error_mc_cold`` (30 samples at ss_cold and fs_cold) hold, and the
+       sigma rows record the copy sigma at 100 nA. The plan's 1,300 um2 NMOS and 1,500 um2
+       PMOS devices were not enough at -40 C, so the areas grew to 2,160 um2 and 2,880 um2
+       (``doc/primitives.md``). The generator refuses a cascode shorter than 4 um, and each
+       mirror bench prints ``sub_rise_pct``, which carries the copy cascode's substrate
+       current. The block rows ``copy_error_mc`` and ``copy_error_mc_cold`` are pending
+       until the ``dc`` bench exists.
    * - 3
      - Core area. With rings, full-length dummies at L = 20 um and one logic track per net
        the estimate came to 38,000 um2 to 39,500 um2, and about 40,300 um2 once finding 2
@@ -70,8 +72,13 @@ First review
        inversion. Run on the schematic first, listed as a miss if the sizing does not
        catch it, never caught by thinning a margin.
      - Not written yet: the fault comes with the positive path (``fault:cascode_half_width``
-       is pending). The ``mirror_n`` sizing study records what the same change does to
-       the primitive mirror.
+       is pending). The fix no longer holds as planned. The locked output-resistance row of
+       ``mirror_n`` asks for 1 GOhm down to 0.65 V, which the strong-inversion 2/8 um
+       cascode misses (298 MOhm at tt on the schematic), so the cascodes were widened to
+       32/16 um. On the schematic of ``mirror_n`` a half-width copy cascode then moves the
+       copy at 1 uA and 0.65 V by only 0.42 % to 0.85 % over the corners, against 9 % to
+       12 % with the 2/8 um cascode. Unless the block's sizing brings it back, the fault
+       will be a listed miss of the 3 % copy row.
    * - 5
      - Verilog-A model state. OpenVAF here accepts ``@(cross())`` but never runs its body,
        and an unassigned variable reads 0 at the next step. A forced-mode agreement bench

@@ -5,6 +5,8 @@ import sys
 import tempfile
 import unittest
 
+import numpy
+
 here = os.path.dirname(os.path.abspath(__file__))
 sys.path[:0] = [os.path.join(here, "..", "checks"), os.path.join(here, "cases")]
 
@@ -107,6 +109,37 @@ class RingStrapTest(unittest.TestCase):
     def test_missing_sheet_resistance_fails(self):
         with self.assertRaises(ring_strap.CheckError):
             ring_strap.sheet_resistance(self.path("nokit"))
+
+    def test_formula_against_grid_solution(self):
+        """A resistor grid over the drawn strap, solved between the two corner squares."""
+        width, height, strap, step = 5.25, 5.25, 0.6, 0.075
+        columns, rows, band = round(width / step), round(height / step), round(strap / step)
+        inside = [(x, y) for x in range(columns) for y in range(rows)
+                  if x < band or y < band or x >= columns - band or y >= rows - band]
+        index = {cell: n for n, cell in enumerate(inside)}
+        held = {cell: 1.0 for cell in inside if cell[0] < band and cell[1] < band}
+        held |= {cell: 0.0 for cell in inside if cell[0] >= columns - band and cell[1] >= rows - band}
+        free = [cell for cell in inside if cell not in held]
+        place = {cell: n for n, cell in enumerate(free)}
+        matrix = numpy.zeros((len(free), len(free)))
+        source = numpy.zeros(len(free))
+        for cell in free:
+            x, y = cell
+            for other in ((x + 1, y), (x - 1, y), (x, y + 1), (x, y - 1)):
+                if other not in index:
+                    continue
+                matrix[place[cell], place[cell]] += 1
+                if other in held:
+                    source[place[cell]] += held[other]
+                else:
+                    matrix[place[cell], place[other]] -= 1
+        voltage = dict(zip(free, numpy.linalg.solve(matrix, source))) | held
+        current = sum(1.0 - voltage[other] for cell in held if held[cell] == 1.0
+                      for other in ((cell[0] + 1, cell[1]), (cell[0], cell[1] + 1)) if other in voltage and other not in held)
+        grid_ohm = SHEET / current
+        formula_ohm = ring_strap.strap_ohm(SHEET, width, height, strap)
+        self.assertLessEqual(grid_ohm, formula_ohm)
+        self.assertLess(formula_ohm, 1.25 * grid_ohm)
 
 
 if __name__ == "__main__":

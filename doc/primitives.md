@@ -1,0 +1,126 @@
+# Primitives
+
+The primitives are Magic Tcl procedures under `primitives/`. Each draws into a child cell
+of its own, named with its prefix, so that a block or a check can find every instance by
+name. Shapes are drawn with `box` and `paint` on the 5 nm grid, and no kit generator or
+kit cell is read.
+
+## Device row
+
+`lp::device_row` draws one row of g5v0d10v5 fingers of a single W and L from a pattern
+string such as `DAABBBBAAD`. Letter `D` is a dummy whose gate, source and drain sit on the
+rail. Every other letter names a device by its gate, source and drain nets. Each finger is
+turned source-left or drain-left so that neighbours share a strip where they can, and a
+diffusion break is drawn wherever they share no net. Gates are contacted below the
+diffusion, and source and drain strips rise in local interconnect. Every net gets one
+metal1 track across the full row, gate nets below and the rest above.
+
+A pattern made of `AABBBBAA` groups has the rail on every outer strip, so its dummies join
+the row with no break. The cascode rows have breaks between every pair of devices, since
+two cascodes share no net.
+
+## Guard ring
+
+`lp::guard_ring` draws a closed tap ring of 0.6 um around a hole, with contacts, local
+interconnect and metal1 along its whole length. A `ptap` ring ties the substrate. An
+`nwell` ring sits in an n-well that reaches 0.33 um past it and covers the hole, so the
+PMOS inside takes its body from the ring. Bars across the hole keep every device within
+the 15 um tap distance of the latch-up rules. The ring's n-well, tap and clearance cost
+about 1.3 um on each side.
+
+## Cascode mirror
+
+`lp::cascode_mirror` places a mirror row and a cascode row inside one ring. The rows are
+stacked over a tap bar, or placed side by side with their diffusion tops level, whichever
+gives the smaller ring. Side by side, the cascode source tracks of both rows line up and
+join straight across the gap. The rail carries the sources, the dummies and the ring. The
+mirror gate is a port of its own, because the potentiostat's paths drive it from the OTA,
+and `-diode 1` joins it to the input for a plain mirror.
+
+## Parameter checks
+
+A length above 20 um or below 0.5 um, a width below 0.42 um, a size off the 5 nm grid,
+a cascode shorter than 4 um, a finger wider than 24 um (its middle would lie more than
+15 um from a tap) and any garbled argument are refused with an error that names the
+parameter. `tests/primitives_test.tcl` runs in Magic and tries a value just past and just
+inside each limit.
+
+## Signed-off instances
+
+| Cell | Devices | Ports |
+|---|---|---|
+| `ring_ptap` | one NMOS, 1/0.5 um, with dummies on its source, in a p-tap ring that is its body | D G S B |
+| `ring_nwell` | one PMOS, 1/0.5 um, with dummies on its source, in an n-well ring that is its body | D G S B |
+| `mirror_n` | NMOS 1:1, mirror devices 8 fingers of 13.5/20 um (2,160 um2 each), cascodes 2 fingers of 16/16 um | G VC IN OUT VSS |
+| `mirror_p` | PMOS 1:1, mirror devices 8 fingers of 18/20 um (2,880 um2 each), cascodes 2 fingers of 12/8 um | G VC IN OUT VDD |
+
+The mirror benches diode-connect G to IN and take the cascode gate from a replica of the
+cascode carrying the bench current on 0.25 V (`vrs`). That 0.25 V is the V_ds that the
+bias block must give the mirror devices.
+
+### Sizing
+
+At 100 nA the mirror devices are in weak inversion and already at the longest channel of
+one device, so only gate area lowers the copy error. The kit's threshold mismatch is about
+8.2 mV um (NMOS) and 12 mV um (PMOS) over the root of W L, and g_m/I_D at 100 nA rises
+from about 18 per volt at 27 C to about 23 per volt at -40 C. The areas were set from
+300-sample schematic runs at tt, ss_cold and fs_cold (`signoff sim ... --schematic
+--samples 300`).
+
+- The plan's 1,300 um2 NMOS device gave a copy sigma of 0.73 % at ss_cold, above the
+  0.62 % of the positive path's budget. At 2,160 um2 it gave 0.56 %.
+- The plan's 1,500 um2 PMOS device gave 1.02 % at ss_cold and failed the 30-sample row
+  there (2.54 %). At 2,880 um2 the extracted cell gives 0.78 % at -40 C, so 3 sigma plus
+  the 0.3 % systematic term is 2.65 %, below the 3 % row of the block. Reaching the plan's
+  aim of 2.5 % would take about 3,600 um2 per device (0.70 % at -40 C), 1,440 um2 more
+  gate for the pair, which the core area cannot spare.
+- The cascodes are near weak inversion (NMOS 32/16 um, PMOS 24/8 um in total) because the
+  output resistance row asks for 1 GOhm down to 0.65 V (up to 2.65 V for PMOS). The plan's
+  strong-inversion NMOS cascode of 2/8 um gave 298 MOhm at tt and 165 MOhm at sf_hot.
+
+The mirror gates are large: at 1.15 uA and ss_cold the NMOS mirror device has g_m of
+24.7 uS and C_gg of 5.1 pF, against the 21 uS and 2.1 pF that the plan's loop estimate
+took. The OTA and the loop must be checked against these gates.
+
+### Figures
+
+From `signoff run signoff/primitives.toml` on the extracted cells, at the commit that
+added this note. The sigma is that of the signed copy error at 100 nA and 1.65 V
+(`copy_100n_pct`) over the 30 samples of the mismatch rows.
+
+| Figure | mirror_n | mirror_p | Limit |
+|---|---|---|---|
+| error_pct, worst corner | 0.0214 % (sf_hot) | 0.0635 % (fs_cold) | at most 0.5 % |
+| error_pct, 30 samples at tt | 1.09 % | 1.68 % | at most 2.5 % |
+| error_pct, 30 samples at ss_cold and fs_cold | 1.38 % | 2.07 % | at most 2.5 % (project row) |
+| rout_mohm, worst corner | 2,646 MOhm (sf_hot) | 3,783 MOhm (sf_hot) | at least 1,000 MOhm |
+| copy sigma at 100 nA, tt / ss_cold / fs_cold | 0.454 / 0.576 / 0.576 % | 0.633 / 0.781 / 0.782 % | recorded |
+| sub_rise_pct, tt | 0.0129 % | 0.0325 % | recorded |
+| area | 10,519 um2 | 10,415 um2 | |
+
+`sub_rise_pct` is the rise of the output current at 100 nA over the volt in which the copy
+cascode reaches its largest V_ds (1.65 V to 2.65 V for NMOS, 1.65 V to 0.65 V for PMOS).
+In the NMOS schematic at tt the BSIM4 substrate current of the copy cascode is 7.9 pA of
+the 12.9 pA rise, and in the PMOS it is 0.12 pA, so the PMOS rise is channel conductance.
+
+### Ring strap
+
+The ring rows ask for the strap resistance between opposite corners. signoff's extracted
+netlist of a ring keeps only its pin and the body ties of the devices, which Magic joins
+to the ring through about 200 Ohm of tap diffusion at points of its own choosing, so a
+bench finds no two nodes at opposite corners to measure between. These rows stay open
+with a `tool:` reason, and `checks/ring_strap.py` stands in. It reads every `lp_ring_`
+cell of a GDS and takes
+
+    R = R_sheet * ((W - t) + (H - t)) / t / 2
+
+for the metal1 strap of outer size W by H and width t, with the PDK's high-corner metal1
+sheet resistance of 0.139 Ohm per square. Local interconnect and bars are left out, so the
+figure is never below the drawn ring's. For `ring_ptap` and `ring_nwell` (5.25 um by
+5.245 um) it gives 1.08 Ohm. A resistor grid solved over the same strap between its two
+corner squares gives 0.99 Ohm (`tests/test_ring_strap.py`).
+
+The mirrors' rings are long and thin. The same formula gives 56.7 Ohm for `lp_ring_n`
+(468.9 um by 22.0 um) and 51.4 Ohm for `lp_ring_p`. No row of the specification applies to
+them, but a block that sends substrate current through them, or a folded mirror, would
+need a wider strap.
