@@ -1,6 +1,6 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON = $(PYTHON_EXE)
-CELLS = ring_ptap ring_nwell mirror_n mirror_p
+CELLS = ring_ptap ring_nwell mirror_n mirror_p pair_n pair_p res_array
 PRIMITIVES = $(wildcard primitives/*.tcl)
 GDS = $(CELLS:%=build/gds/%.gds)
 
@@ -25,6 +25,7 @@ netlist:
 check: layout
 	LIMPA_CELL=tests/primitives_test.tcl $(MAGIC) primitives/build_cell.tcl </dev/null
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+	$(PYTHON) checks/ring_check.py $(GDS)
 	$(PYTHON) checks/ring_strap.py --max 20 build/gds/ring_ptap.gds build/gds/ring_nwell.gds
 
 # SIGN-OFF

@@ -201,20 +201,6 @@ proc lp::cascode_mirror {cell type w l fingers cw cl args} {
         mirror_pattern $pattern cascode_pattern $cpattern]
 }
 
-# A metal2 column at x from the middle of one metal1 track to the middle of another.
-proc lp::link {low high x} {
-    set y1 [expr {([lindex $low 0] + [lindex $low 1]) / 2}]
-    set y2 [expr {([lindex $high 0] + [lindex $high 1]) / 2}]
-    lp::via1 $x $y1
-    lp::via1 $x $y2
-    lp::paint_box m2 [expr {$x - 30}] $y1 [expr {$x + 30}] $y2
-}
-
-proc lp::shift {span dy} {
-    lassign $span a b
-    return [list [expr {$a + $dy}] [expr {$b + $dy}]]
-}
-
 proc lp::letter_counts {pattern} {
     set counts {A 0 B 0}
     foreach letter [split $pattern ""] {

@@ -4,6 +4,8 @@ configure -verbose {pass error}
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. primitives cascode_mirror.tcl]
+source [file join $here .. primitives cc_pair.tcl]
+source [file join $here .. primitives res_array.tcl]
 
 set serial 0
 proc fresh {prefix} {
@@ -22,6 +24,16 @@ proc ring {args} {
 proc mirror {args} {
     lp::cascode_mirror [fresh lp_mirror_] {*}$args
 }
+
+proc pair {args} {
+    lp::cc_pair [fresh lp_pair_] {*}$args
+}
+
+proc resistors {args} {
+    lp::res_array [fresh lp_res_] {*}$args
+}
+
+set halves {A {p A1 n A2} B {p B1 n B2}}
 
 set one {A {g G s S d D}}
 
@@ -216,6 +228,123 @@ test mirror-nets {nets without a rail} -body {
 test mirror-diode {a diode flag that is not 0 or 1} -body {
     mirror n 2 2 4 2 4 -diode yes
 } -returnCodes error -match glob -result {parameter diode:*}
+
+# COMMON-CENTROID PAIR LIMITS
+test pair-l-over {a pair channel just over 20 um} -body {
+    pair n 2 20.005 4
+} -returnCodes error -match glob -result {parameter l: longer than 20*}
+
+test pair-l-max {a 20 um pair channel} -body {
+    dict get [pair n 2 20 4] patterns
+} -result {DABBAD DBAABD}
+
+test pair-w-under {a pair finger just under 0.42 um} -body {
+    pair p 0.415 1 4
+} -returnCodes error -match glob -result {parameter w: narrower than 0.42*}
+
+test pair-w-min {a 0.42 um pair finger} -body {
+    dict get [pair p 0.42 1 2] patterns
+} -result {DABD DBAD}
+
+test pair-w-over {a pair finger just over 24 um} -body {
+    pair n 24.005 1 4
+} -returnCodes error -match glob -result {parameter w: wider than 24 um*}
+
+test pair-w-max {a 24 um pair finger} -body {
+    dict get [pair n 24 1 4] patterns
+} -result {DABBAD DBAABD}
+
+test pair-w-grid {a pair width off the 5 nm grid} -body {
+    pair n 1.001 1 4
+} -returnCodes error -match glob -result {parameter w: not on the 5 nm grid*}
+
+test pair-columns-odd {an odd column count} -body {
+    pair n 1 1 3
+} -returnCodes error -match glob -result {parameter columns: the column count must be even*}
+
+test pair-columns-one {a single column} -body {
+    pair n 1 1 1
+} -returnCodes error -match glob -result {parameter columns: outside 2 to 200*}
+
+test pair-columns-text {a column count that is not a number} -body {
+    pair n 1 1 four
+} -returnCodes error -match glob -result {parameter columns: not a whole number*}
+
+test pair-columns-eight {eight columns} -body {
+    dict get [pair n 1 1 8] patterns
+} -result {DABBAABBAD DBAABBAABD}
+
+test pair-nets {nets without a source} -body {
+    pair n 1 1 4 -nets {inp P inn N da X db Y rail VSS}
+} -returnCodes error -match glob -result {parameter nets: no s net*}
+
+test pair-cell-prefix {a pair cell without its prefix} -body {
+    lp::cc_pair lp_row_pair n 1 1 4
+} -returnCodes error -match glob -result {parameter cell: the cell name must start with lp_pair_*}
+
+# RESISTOR ARRAY LIMITS
+test res-width {a strip width that res_high_po does not come in} -body {
+    resistors 0.5 10 DABD $halves
+} -returnCodes error -match glob -result {parameter w: res_high_po comes in widths*}
+
+test res-width-wide {the widest strip} -body {
+    lsort [dict keys [dict get [resistors 5.73 10 DABD $halves] ports]]
+} -result {A1 A2 B1 B2 VSS}
+
+test res-width-grid {a strip width off the 5 nm grid} -body {
+    resistors 0.351 10 DABD $halves
+} -returnCodes error -match glob -result {parameter w: not on the 5 nm grid*}
+
+test res-l-under {a strip just shorter than 0.5 um} -body {
+    resistors 0.35 0.495 DABD $halves
+} -returnCodes error -match glob -result {parameter l: outside 0.5 to 100 um*}
+
+test res-l-min {a 0.5 um strip} -body {
+    lsort [dict keys [dict get [resistors 0.35 0.5 DABD $halves] ports]]
+} -result {A1 A2 B1 B2 VSS}
+
+test res-l-over {a strip just longer than 100 um} -body {
+    resistors 0.35 100.005 DABD $halves
+} -returnCodes error -match glob -result {parameter l: outside 0.5 to 100 um*}
+
+test res-l-max {a 100 um strip} -body {
+    lsort [dict keys [dict get [resistors 0.35 100 DABD $halves] ports]]
+} -result {A1 A2 B1 B2 VSS}
+
+test res-l-text {a strip length that is not a number} -body {
+    resistors 0.35 ten DABD $halves
+} -returnCodes error -match glob -result {parameter l: not a number*}
+
+test res-pattern {a pattern without dummies} -body {
+    resistors 0.35 10 ABAB $halves
+} -returnCodes error -match glob -result {parameter pattern: a pattern starts and ends with a dummy*}
+
+test res-pattern-letter {a letter with no nets} -body {
+    resistors 0.35 10 DACD $halves
+} -returnCodes error -match glob -result {parameter pattern: letter C has no entry*}
+
+test res-nets-role {a half without its n end} -body {
+    resistors 0.35 10 DABD {A {p A1} B {p B1 n B2}}
+} -returnCodes error -match glob -result {parameter nets: letter A has no n net*}
+
+test res-join {a join that is neither series nor parallel} -body {
+    resistors 0.35 10 DABD $halves -join both
+} -returnCodes error -match glob -result {parameter join: join is series or parallel*}
+
+test res-series-odd {three strips in series end at the top} -body {
+    set found [resistors 0.35 2 DABABABD $halves]
+    expr {[lindex [dict get $found ports A2] 1] > 0}
+} -result 1
+
+test res-series-even {two strips in series end at the bottom} -body {
+    set found [resistors 0.35 2 DABABD $halves]
+    expr {[lindex [dict get $found ports A2] 1] < 0}
+} -result 1
+
+test res-parallel {parallel strips have their n end at the top} -body {
+    set found [resistors 0.35 2 DABABD $halves -join parallel]
+    expr {[lindex [dict get $found ports A2] 1] > 0}
+} -result 1
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
