@@ -93,9 +93,13 @@ First review
      - an own check that passes without checking
      - Each generator creates its own prefixed child cell, and diffusion or
        high-resistance poly outside any recognised primitive fails.
-     - The generators create their own ``lp_row_``, ``lp_mirror_`` and ``lp_ring_`` cells
-       (tests in ``tests/primitives_test.tcl``). The ring check itself is not written yet
-       (``library:ring_check`` is pending).
+     - The generators create their own ``lp_row_``, ``lp_mirror_``, ``lp_pair_``,
+       ``lp_res_`` and ``lp_ring_`` cells. ``checks/ring_check.py`` runs in ``make check``
+       on every GDS the build writes, and ``tests/test_ring_check.py`` covers a device in
+       a cell without a primitive prefix, a ring with a one-grid gap, a device one grid
+       outside, rings of the wrong kind and unreadable files. The fault
+       ``mirror_without_ring`` of ``signoff/primitives.toml`` removes the ring from the
+       cascode mirror, and the check fails on it.
    * - 7
      - Copy cross-check. V(RM) is positive in both polarities while (VCM - VIN)/R_W is
        negative in the negative path, so every negative point failed. It also ran before

@@ -2,10 +2,10 @@
 
 Limpa is a library of analog layout primitives for the SkyWater SKY130 process, written as
 Magic 8.3 Tcl generators: a device row, a cascode mirror with dummies and interdigitation,
-and p-tap and n-well guard rings. Blocks are built from these primitives only, using
-`sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at 3.3 V and
-`sky130_fd_pr__res_high_po`. The first block will be a unified potentiostat for
-amperometric glucose sensors.
+a common-centroid pair, a `res_high_po` resistor array, and p-tap and n-well guard rings.
+Blocks are built from these primitives only, using `sky130_fd_pr__nfet_g5v0d10v5` and
+`sky130_fd_pr__pfet_g5v0d10v5` at 3.3 V and `sky130_fd_pr__res_high_po`. The first block
+will be a unified potentiostat for amperometric glucose sensors.
 
 ## Set-up
 
@@ -40,7 +40,7 @@ is not a sign-off.
 | `primitives/` | one Magic Tcl generator per primitive, and their shared helpers |
 | `cells/` | sized primitive instances: a short Tcl call and a SPICE schematic each |
 | `benches/` | ngspice decks that `signoff` runs on the extracted netlists |
-| `checks/` | the project's own layout checks |
+| `checks/` | the project's own layout checks: guard-ring containment and ring strap resistance |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | tests of the generators and checks; `tests/cases/` holds inputs we write |
 | `doc/` | design notes |

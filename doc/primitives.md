@@ -37,12 +37,31 @@ join straight across the gap. The rail carries the sources, the dummies and the 
 mirror gate is a port of its own, because the potentiostat's paths drive it from the OTA,
 and `-diode 1` joins it to the input for a plain mirror.
 
+## Common-centroid pair
+
+`lp::cc_pair` draws two device rows of equal length, ABBA... over BAAB..., so each device
+has its fingers spread over both rows about one centre. Each row has a dummy at both ends
+on the rail. Metal2 columns at the left end join the two rows' tracks of each net, and
+the common source strap is one of them. Rows with fingers wider than 6 um get a tap bar
+between them.
+
+## Resistor array
+
+`lp::res_array` draws parallel `res_high_po` strips of one width and length in pattern
+order, with a dummy strip at each end on the rail, inside a p-tap ring 0.6 um away. Each
+strip ends in 2.16 um of poly contact. A letter's strips are chained end to end in
+pattern order (`-join series`) or all joined at both ends (`-join parallel`). Each letter
+has one metal1 row at each end for its joints and ports, and local interconnect columns
+reach them from the strip ends. Magic extracts a strip 0.16 um longer than its drawn body,
+so the body is drawn that much shorter than the model length asked for.
+
 ## Parameter checks
 
 A length above 20 um or below 0.5 um, a width below 0.42 um, a size off the 5 nm grid,
 a cascode shorter than 4 um, a finger wider than 24 um (its middle would lie more than
-15 um from a tap) and any garbled argument are refused with an error that names the
-parameter. `tests/primitives_test.tcl` runs in Magic and tries a value just past and just
+15 um from a tap), an odd column count of a pair, a resistor strip width that
+`res_high_po` does not come in, a strip shorter than 0.5 um or longer than 100 um, and
+any garbled argument are refused with an error that names the parameter. `tests/primitives_test.tcl` runs in Magic and tries a value just past and just
 inside each limit.
 
 ## Signed-off instances
@@ -53,6 +72,9 @@ inside each limit.
 | `ring_nwell` | one PMOS, 1/0.5 um, with dummies on its source, in an n-well ring that is its body | D G S B |
 | `mirror_n` | NMOS 1:1, mirror devices 8 fingers of 13.5/20 um (2,160 um2 each), cascodes 2 fingers of 16/16 um | G VC IN OUT VSS |
 | `mirror_p` | PMOS 1:1, mirror devices 8 fingers of 18/20 um (2,880 um2 each), cascodes 2 fingers of 12/8 um | G VC IN OUT VDD |
+| `pair_n` | NMOS pair, 4 fingers of 24/1.15 um a device (110 um2) | INP INN DA DB S VSS |
+| `pair_p` | PMOS pair, 10 fingers of 24/1 um a device (240 um2) | INP INN DA DB S VDD |
+| `res_array` | two halves of 16 strips of 1.41/40 um in series, ABBA order, about 152 kOhm a half | A1 A2 B1 B2 VSS |
 
 The mirror benches diode-connect G to IN and take the cascode gate from a replica of the
 cascode carrying the bench current on 0.25 V (`vrs`). That 0.25 V is the V_ds that the
@@ -85,7 +107,7 @@ took. The OTA and the loop must be checked against these gates.
 ### Figures
 
 From `signoff run signoff/primitives.toml` on the extracted cells, at the commit that
-added this note. The sigma is that of the signed copy error at 100 nA and 1.65 V
+added this note (the pair and resistor figures below come from the same run). The sigma is that of the signed copy error at 100 nA and 1.65 V
 (`copy_100n_pct`) over the 30 samples of the mismatch rows.
 
 | Figure | mirror_n | mirror_p | Limit |
@@ -103,6 +125,35 @@ cascode reaches its largest V_ds (1.65 V to 2.65 V for NMOS, 1.65 V to 0.65 V fo
 In the NMOS schematic at tt the BSIM4 substrate current of the copy cascode is 7.9 pA of
 the 12.9 pA rise, and in the PMOS it is 0.12 pA, so the PMOS rise is channel conductance.
 
+### Pairs and resistor array
+
+The pairs are sized for the OTA's input pairs, which need g_ota of 200 uS from about
+10 uA a device. g_m/I_D of these devices tops out near 20.5 per volt at 27 C however wide
+they are, and a finger near 1 um long keeps g_ds low. The kit's pair mismatch is a
+threshold difference only, about 11.6 mV um (NMOS) and 17.0 mV um (PMOS) over the root of
+one device's area, so the offset follows gate area alone. In 300-sample schematic runs at
+tt the offset sigma was 1.08 mV (`pair_n`) and 1.11 mV (`pair_p`). Four fingers of
+24/1.15 um and six-finger options of the same area gave the same 300-sample sigma, and
+the four-finger pair has fewer fingers to route. The NMOS pair also serves the comparator,
+where it gives 200 uS at 1.65 V.
+
+At 85 C the pairs give only 172 uS (`pair_n`, ff_hot) and 183 uS (`pair_p`, sf_hot) at
+10 uA a device, which is the weak-inversion limit. The OTA needs about 12 uA a device when
+hot to hold 200 uS.
+
+The bench of each pair holds the drains at fixed voltages, about 1 V from the sources,
+with a 20 uA tail, and finds the differential input at which the drain currents are
+equal. The resistor bench applies the supply across both halves and compares their
+currents.
+
+| Figure | pair_n | pair_p | res_array | Limit |
+|---|---|---|---|---|
+| offset, mean - 3 sigma and mean + 3 sigma over 30 samples at tt | -3.52 / 2.91 mV | -2.91 / 3.03 mV | | at most 5 mV |
+| ratio error, mean - 3 sigma and mean + 3 sigma over 30 samples at tt | | | -0.218 / 0.193 % | at most 1 % |
+| g_m of the pair and g_m/I_D at tt, sample 1 | 203.9 uS, 20.4 /V | 212.0 uS, 21.2 /V | | |
+| value of a half at tt, sample 1 | | | 151.8 kOhm | |
+| area | 747 um2 | 1,180 um2 | 3,376 um2 | |
+
 ### Ring strap
 
 The ring rows ask for the strap resistance between opposite corners. signoff's extracted
@@ -119,6 +170,24 @@ sheet resistance of 0.139 Ohm per square. Local interconnect and bars are left o
 figure is never below the drawn ring's. For `ring_ptap` and `ring_nwell` (5.25 um by
 5.245 um) it gives 1.08 Ohm. A resistor grid solved over the same strap between its two
 corner squares gives 0.99 Ohm (`tests/test_ring_strap.py`).
+
+## Ring check
+
+`checks/ring_check.py` reads a GDS and confirms that the diffusion and `res_high_po` poly
+of every primitive instance (cells `lp_mirror_`, `lp_pair_`, `lp_res_`, `lp_row_` and
+`lp_logic_`) lie wholly inside a hole of a closed ring of the right kind. A ring is the
+tap of an `lp_ring_` cell, and it is closed where its merged tap has a hole. PMOS
+diffusion (inside n-well) needs an n-well ring, and NMOS diffusion and resistor poly need
+a p-tap ring. Device material in a cell that is neither a primitive nor a ring fails, as
+does a file with no primitive, an empty file, a file that is not GDS and a missing file.
+`make check` runs it on every GDS the build writes, and `tests/test_ring_check.py` runs
+it on small layouts written by the test. The `mirror_without_ring` fault of
+`signoff/primitives.toml` leaves the ring out of the cascode mirror, and the check must
+fail on it.
+
+It checks containment only. Diffusion drawn inside a ring cell, the 15 um tap distance,
+the well margin and the ring's net are not checked, and a ring built from several cells
+reads as open.
 
 The mirrors' rings are long and thin. The same formula gives 56.7 Ohm for `lp_ring_n`
 (468.9 um by 22.0 um) and 51.4 Ohm for `lp_ring_p`. No row of the specification applies to
