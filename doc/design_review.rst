@@ -28,9 +28,12 @@ First review
      - Gain bound taken from the NMOS path at -40 C: A0 of 50 dB to 52 dB, g_ota of at
        least 200 uS in the active input pair, tail current steered to one pair, supply
        budget of 55 uA.
-     - ``loop`` bench at every corner in both polarities from 50 nA to 1.15 uA (row
-       ``phase_margin``). Not written yet: the potentiostat has no schematic, and
-       ``potentiostat:spec:phase_margin`` is pending.
+     - ``loop`` bench at every corner in both polarities from 50 nA to 1.15 uA, run on the
+       forced-mode schematic ``potentiostat_core`` by ``signoff run
+       signoff/potentiostat.toml`` (row ``core_phase_margin``): least margin 72.4 deg, at
+       VIN = 0.5 V and ss_cold, with the real gate load of 10.3 pF and an OTA gain of
+       47 dB to 53 dB (``doc/potentiostat_design.md``). The block's own row
+       ``phase_margin`` is pending until the top with comparator and mode logic exists.
    * - 2
      - Copy error over 30 mismatch samples at 100 nA. The first plan used g_m/I_D of 14
        and 17 per volt. The planned sizes give 17.5 to 18.6 per volt at 27 C and 21 to 23
@@ -50,8 +53,9 @@ First review
        PMOS devices were not enough at -40 C, so the areas grew to 2,160 um2 and 2,880 um2
        (``doc/primitives.md``). The generator refuses a cascode shorter than 4 um, and each
        mirror bench prints ``sub_rise_pct``, which carries the copy cascode's substrate
-       current. The block rows ``copy_error_mc`` and ``copy_error_mc_cold`` are pending
-       until the ``dc`` bench exists.
+       current. On the forced-mode schematic the ``dc`` bench gives 1.65 % (30 samples at
+       tt) and 2.02 % (30 samples at each cold corner) in rows ``core_copy_error_mc`` and
+       ``core_copy_error_mc_cold``. The block rows stay pending until its top exists.
    * - 3
      - Core area. With rings, full-length dummies at L = 20 um and one logic track per net
        the estimate came to 38,000 um2 to 39,500 um2, and about 40,300 um2 once finding 2
@@ -71,14 +75,14 @@ First review
      - Fault planted on MN6's cascode in the positive path, whose cascodes run in strong
        inversion. Run on the schematic first, listed as a miss if the sizing does not
        catch it, never caught by thinning a margin.
-     - Not written yet: the fault comes with the positive path (``fault:cascode_half_width``
-       is pending). The fix no longer holds as planned. The locked output-resistance row of
-       ``mirror_n`` asks for 1 GOhm down to 0.65 V, which the strong-inversion 2/8 um
-       cascode misses (298 MOhm at tt on the schematic), so the cascodes were widened to
-       32/16 um. On the schematic of ``mirror_n`` a half-width copy cascode then moves the
-       copy at 1 uA and 0.65 V by only 0.42 % to 0.85 % over the corners, against 9 % to
-       12 % with the 2/8 um cascode. Unless the block's sizing brings it back, the fault
-       will be a listed miss of the 3 % copy row.
+     - The fault ``cascode_half_width`` is a patch in ``tests/faults/`` run by
+       ``signoff run signoff/potentiostat.toml`` on the forced-mode schematic. The fix no
+       longer holds. The locked output-resistance row of ``mirror_n`` asks for 1 GOhm down
+       to 0.65 V, which the strong-inversion 2/8 um cascode misses (298 MOhm at tt), so the
+       cascodes were widened to 32/16 um. A half-width MN6 cascode then moves the copy
+       error to only 0.56 % to 0.68 % over the corners, against the 3 % row, so the fault
+       is not caught. It stays in as a listed miss (``potentiostat:faults:cascode_half_width``
+       in ``signoff/pending``), and no margin was thinned to catch it.
    * - 5
      - Verilog-A model state. OpenVAF here accepts ``@(cross())`` but never runs its body,
        and an unassigned variable reads 0 at the next step. A forced-mode agreement bench
@@ -146,8 +150,10 @@ simulation. Each held for the plan as written.
        current of a separate run at the same corner that starts in the conducting state.
        That conducting current is held to the 1 uA design value by its own row, and
        release from power-down is run too.
-     - Not built yet. Rows ``startup``, ``startup_current`` and ``startup_release`` are
-       written in ``signoff/potentiostat.toml`` and pending.
+     - Fixed on the schematic. The ``bias`` cell and ``benches/startup.sp`` meet rows
+       ``startup``, ``startup_current`` and ``startup_release`` at every corner, and the
+       fault ``startup_removed`` (start-up device disconnected) fails ``startup`` at both
+       cold corners. The rows stay pending until the bias has a layout.
    * - 6.2
      - The copy mismatch was budgeted with the g_m/I_D of 27 C. At -40 C (21 to 23 per
        volt) the negative path's sigma rises to 0.89 % to 0.97 %, so 3 sigma plus
@@ -156,8 +162,10 @@ simulation. Each held for the plan as written.
      - Both paths are sized for 3 sigma plus systematic below 3 % at 100 nA and -40 C. The
        mirror instances carry mismatch rows at both cold corners, and the block has a row
        of 30 copy-error samples at ss_cold and fs_cold.
-     - Mirror rows run now in ``signoff/primitives.toml``. The block row
-       ``copy_error_mc_cold`` is written and pending until the ``dc`` bench exists.
+     - Fixed for the mirrors and the forced-mode schematic: the mirror rows at both cold
+       corners hold in ``signoff/primitives.toml``, and ``core_copy_error_mc_cold`` gives
+       2.02 % on the schematic. The block row ``copy_error_mc_cold`` is pending until the
+       block's top exists.
    * - 6.3
      - Leaving power-down in auto mode. The comparator loses its bias in power-down and its
        output may rest at the positive level, so after four samples the filter holds the

@@ -38,7 +38,7 @@ is not a sign-off.
 | Folder | Holds |
 |---|---|
 | `primitives/` | one Magic Tcl generator per primitive, and their shared helpers |
-| `cells/` | sized primitive instances: a short Tcl call and a SPICE schematic each |
+| `cells/` | sized primitive instances (a short Tcl call and a SPICE schematic each), and the SPICE schematics of the potentiostat's sub-blocks |
 | `benches/` | ngspice decks that `signoff` runs on the extracted netlists |
 | `checks/` | the project's own layout checks: guard-ring containment and ring strap resistance |
 | `signoff/` | configurations, the locked limits and the pending list |
