@@ -1,8 +1,9 @@
 import argparse
-import os
 import sys
 
 import klayout.db as db
+
+from layout_file import CheckError, read_layout
 
 DIFFUSION = (65, 20)
 TAP = (65, 44)
@@ -20,29 +21,6 @@ NO_RING = "no closed ring around it"
 WRONG_KIND = "ring of the wrong kind"
 OUTSIDE = "outside its ring"
 STRAY = "not in a primitive cell"
-
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-
-class CheckError(Exception):
-    pass
-
-
-def read_layout(path):
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: no such file")
-    if os.path.getsize(path) == 0:
-        raise CheckError(f"{path}: the file is empty")
-    with open(path, "rb") as handle:
-        start = handle.read(4)
-    if start != GDS_HEADER:
-        raise CheckError(f"{path}: not a GDS file (no GDSII header record)")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not a layout KLayout can read ({str(error).splitlines()[0]})")
-    return layout
 
 
 def is_primitive(name):

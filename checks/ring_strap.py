@@ -5,12 +5,10 @@ import sys
 
 import klayout.db as db
 
+from layout_file import CheckError, read_layout
+
 METAL1 = (68, 20)
 PREFIX = "lp_ring_"
-
-
-class CheckError(Exception):
-    pass
 
 
 # The PDK's high corner value for metal1, in Ohm per square.
@@ -25,19 +23,6 @@ def sheet_resistance(pdk_root):
     if not found:
         raise CheckError(f"no rm1 in {path}")
     return float(found.group(1))
-
-
-def read_layout(path):
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: no such file")
-    if os.path.getsize(path) == 0:
-        raise CheckError(f"{path}: the file is empty")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not a layout KLayout can read ({str(error).splitlines()[0]})")
-    return layout
 
 
 def rings(layout, path):

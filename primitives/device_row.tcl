@@ -18,36 +18,12 @@ proc lp::device_row {cell type w l pattern nets args} {
     set rail [dict get $opt rail]
 
     # PATTERN
-    if {![regexp {^[A-Za-z]+$} $pattern]} {
-        lp::refuse pattern $pattern "a pattern is a string of letters"
+    lp::check_pattern $pattern $nets finger {g s d}
+    if {[string first D $pattern] >= 0 && $rail eq ""} {
+        lp::refuse rail $rail "dummy fingers need a rail net"
     }
-    if {[string index $pattern 0] ne "D" || [string index $pattern end] ne "D"} {
-        lp::refuse pattern $pattern "a pattern starts and ends with a dummy finger D"
-    }
-    if {[llength $nets] % 2} {
-        lp::refuse nets $nets "nets is a dict of letter {g NET s NET d NET}"
-    }
-    foreach letter [split $pattern ""] {
-        if {$letter eq "D"} {
-            if {$rail eq ""} {
-                lp::refuse rail $rail "dummy fingers need a rail net"
-            }
-            lp::check_net rail $rail
-            continue
-        }
-        if {![dict exists $nets $letter]} {
-            lp::refuse pattern $pattern "letter $letter has no entry in nets"
-        }
-        set device [dict get $nets $letter]
-        if {[llength $device] % 2} {
-            lp::refuse nets $device "letter $letter needs {g NET s NET d NET}"
-        }
-        foreach role {g s d} {
-            if {![dict exists $device $role]} {
-                lp::refuse nets $device "letter $letter has no $role net"
-            }
-            lp::check_net "$letter.$role" [dict get $device $role]
-        }
+    if {$rail ne ""} {
+        lp::check_net rail $rail
     }
 
     # TERMINALS

@@ -87,6 +87,39 @@ proc lp::check_net {name value} {
     return $value
 }
 
+# A pattern is a string of letters with a dummy D at each end, and nets a dict by
+# letter of what each device needs.
+proc lp::check_pattern {pattern nets dummy roles} {
+    if {![regexp {^[A-Za-z]+$} $pattern]} {
+        lp::refuse pattern $pattern "a pattern is a string of letters"
+    }
+    if {[string index $pattern 0] ne "D" || [string index $pattern end] ne "D"} {
+        lp::refuse pattern $pattern "a pattern starts and ends with a dummy $dummy D"
+    }
+    set wanted [join [lmap role $roles {string cat "$role NET"}]]
+    if {[llength $nets] % 2} {
+        lp::refuse nets $nets "nets is a dict of letter {$wanted}"
+    }
+    foreach letter [lsort -unique [split $pattern ""]] {
+        if {$letter eq "D"} {
+            continue
+        }
+        if {![dict exists $nets $letter]} {
+            lp::refuse pattern $pattern "letter $letter has no entry in nets"
+        }
+        set device [dict get $nets $letter]
+        if {[llength $device] % 2} {
+            lp::refuse nets $device "letter $letter needs {$wanted}"
+        }
+        foreach role $roles {
+            if {![dict exists $device $role]} {
+                lp::refuse nets $nets "letter $letter has no $role net"
+            }
+            lp::check_net "$letter.$role" [dict get $device $role]
+        }
+    }
+}
+
 # Options come as -key value pairs and are checked against the defaults.
 proc lp::options {defaults given} {
     if {[llength $given] % 2} {

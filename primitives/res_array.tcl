@@ -27,31 +27,8 @@ proc lp::res_array {cell w l pattern nets args} {
         lp::refuse join $join "join is series or parallel"
     }
     set rail [lp::check_net rail [dict get $opt rail]]
-    if {![regexp {^[A-Za-z]+$} $pattern]} {
-        lp::refuse pattern $pattern "a pattern is a string of letters"
-    }
-    if {[string index $pattern 0] ne "D" || [string index $pattern end] ne "D"} {
-        lp::refuse pattern $pattern "a pattern starts and ends with a dummy strip D"
-    }
-    if {[llength $nets] % 2} {
-        lp::refuse nets $nets "nets is a dict of letter {p NET n NET}"
-    }
-    set letters {}
-    foreach letter [split $pattern ""] {
-        if {$letter eq "D" || $letter in $letters} {
-            continue
-        }
-        if {![dict exists $nets $letter]} {
-            lp::refuse pattern $pattern "letter $letter has no entry in nets"
-        }
-        foreach role {p n} {
-            if {![dict exists $nets $letter $role]} {
-                lp::refuse nets $nets "letter $letter has no $role net"
-            }
-            lp::check_net "$letter.$role" [dict get $nets $letter $role]
-        }
-        lappend letters $letter
-    }
+    lp::check_pattern $pattern $nets strip {p n}
+    set letters [lsearch -all -inline -not [lsort -unique [split $pattern ""]] D]
     set base [string range $cell [string length lp_res_] end]
 
     set spacing 96      ;# 0.48 um between strips

@@ -104,7 +104,7 @@ class RingStrapTest(unittest.TestCase):
             handle.write("this is not a layout\n" * 20)
         code, text = self.run_check(self.path("text.gds"))
         self.assertEqual(code, 1, text)
-        self.assertIn("not a layout", text)
+        self.assertIn("not a GDS file", text)
 
     def test_missing_sheet_resistance_fails(self):
         with self.assertRaises(ring_strap.CheckError):
