@@ -30,7 +30,9 @@ let re_err = abs(v(re) - v(vin))
 let re_worst = vecmax(re_err)
 let iwe = abs(i(vwe))
 let icopy = i(vam)
-let band = (iwe ge 99.999e-9) * (iwe le 1.000001e-6)
+* The copy band is chosen by VIN (|I_F| of 100 nA to 1 uA nominal), since the RE error
+* moves the measured current a little across either end.
+let band = (v(vin) ge 0.6499) * (v(vin) le 1.5501)
 let copy_err = band * 100 * abs(icopy - iwe) / iwe
 let copy_worst = vecmax(copy_err)
 let idd = -i(vdd)
@@ -51,7 +53,7 @@ let in_range = v(vin) le 2.6000001
 let re_err = in_range * abs(v(re) - v(vin))
 let iwe = abs(i(vwe))
 let icopy = i(vam)
-let band = (iwe ge 99.999e-9) * (iwe le 1.000001e-6)
+let band = (v(vin) ge 1.7499) * (v(vin) le 2.6501)
 let copy_err = band * 100 * abs(icopy - iwe) / iwe
 let idd = -i(vdd) - iwe
 let re_neg_mv = 1000 * vecmax(re_err)

@@ -53,8 +53,8 @@ First review
        PMOS devices were not enough at -40 C, so the areas grew to 2,160 um2 and 2,880 um2
        (``doc/primitives.md``). The generator refuses a cascode shorter than 4 um, and each
        mirror bench prints ``sub_rise_pct``, which carries the copy cascode's substrate
-       current. On the forced-mode schematic the ``dc`` bench gives 1.65 % (30 samples at
-       tt) and 2.02 % (30 samples at each cold corner) in rows ``core_copy_error_mc`` and
+       current. On the forced-mode schematic the ``dc`` bench gives 1.68 % (30 samples at
+       tt) and 2.07 % (30 samples at each cold corner) in rows ``core_copy_error_mc`` and
        ``core_copy_error_mc_cold``. The block rows stay pending until its top exists.
    * - 3
      - Core area. With rings, full-length dummies at L = 20 um and one logic track per net
@@ -80,7 +80,7 @@ First review
        longer holds. The locked output-resistance row of ``mirror_n`` asks for 1 GOhm down
        to 0.65 V, which the strong-inversion 2/8 um cascode misses (298 MOhm at tt), so the
        cascodes were widened to 32/16 um. A half-width MN6 cascode then moves the copy
-       error to only 0.56 % to 0.68 % over the corners, against the 3 % row, so the fault
+       error to only 0.59 % to 0.73 % over the corners, against the 3 % row, so the fault
        is not caught. It stays in as a listed miss (``potentiostat:faults:cascode_half_width``
        in ``signoff/pending``), and no margin was thinned to catch it.
    * - 5
@@ -164,7 +164,7 @@ simulation. Each held for the plan as written.
        of 30 copy-error samples at ss_cold and fs_cold.
      - Fixed for the mirrors and the forced-mode schematic: the mirror rows at both cold
        corners hold in ``signoff/primitives.toml``, and ``core_copy_error_mc_cold`` gives
-       2.02 % on the schematic. The block row ``copy_error_mc_cold`` is pending until the
+       2.07 % on the schematic. The block row ``copy_error_mc_cold`` is pending until the
        block's top exists.
    * - 6.3
      - Leaving power-down in auto mode. The comparator loses its bias in power-down and its

@@ -119,9 +119,9 @@ bench at a time with `signoff sim signoff/potentiostat.toml BENCH --schematic`, 
 |---|---|---|---|
 | RE error, forced modes | at most 10 mV | 0.83 mV | ff_hot |
 | RE error, 30 samples | at most 10 mV | 3.40 mV | tt, sample 27 |
-| copy error, 100 nA to 1 uA | at most 3 % | 0.069 % | fs_cold |
-| copy error, 30 samples at tt | at most 3 % | 1.65 % | tt, sample 7 |
-| copy error, 30 samples at -40 C | at most 3 % | 2.02 % | fs_cold, sample 7 |
+| copy error, 100 nA to 1 uA | at most 3 % | 0.083 % | fs_cold |
+| copy error, 30 samples at tt | at most 3 % | 1.68 % | tt, sample 7 |
+| copy error, 30 samples at -40 C | at most 3 % | 2.07 % | fs_cold, sample 7 |
 | phase margin, 50 nA to 1.15 uA, both polarities | at least 55 deg | 72.4 deg | ss_cold |
 | gain margin | at least 10 dB | 45.4 dB | ss_cold |
 | supply current without the cell current | at most 150 uA | 63.6 uA | ff_hot |
@@ -138,10 +138,16 @@ bench at a time with `signoff sim signoff/potentiostat.toml BENCH --schematic`, 
 The copy error's sigma at 100 nA over the 30 samples is 0.44 % (tt) and 0.56 % (ss_cold
 and fs_cold) in the positive path, and 0.64 % (tt) and 0.79 % (-40 C) in the negative
 path. The positive path's figure is lower than the root sum of its two mirrors on their
-own benches (0.58 % and 0.51 % at -40 C), which is the spread of 30 samples.
+own benches (0.58 % and 0.51 % at -40 C), which we put down to the spread of 30 samples.
 
-The loop's crossover lies between 91 Hz (50 nA) and 3.3 kHz (1.15 uA, -40 C), and the
-least margin is at VIN = 0.5 V in the positive path at ss_cold, as the plan expected.
+The loop's crossover lies between about 90 Hz (50 nA, 85 C) and 3.3 kHz (1.15 uA,
+-40 C), and the least margin is at VIN = 0.5 V in the positive path at ss_cold, as the
+plan expected. By hand, with the OTA bench's A0 of 365 and pole of 12.6 kHz at ss_cold
+and g_d of 24.7 uS, the crossover is 4.0 kHz and the margin 90 deg - atan(4.0/12.6) =
+72.4 deg. The loop bench gives 72.4 deg at a crossover of 3.2 kHz, lower because the real
+bias feeds the OTA 0.80 uA instead of the OTA bench's 1 uA. At that crossover the
+single-pole estimate is 75.7 deg, which leaves about 3 deg to the poles it omits.
+
 The OTA bench feeds IBIAS from an ideal 1 uA source. In `potentiostat_core` the bias
 block gives 0.80 uA to 1.14 uA, and the loop and dc rows above were run with it.
 
@@ -151,8 +157,8 @@ on purpose to keep the loop stable.
 ## Half-width copy cascode
 
 The fault `cascode_half_width` halves both fingers of MN6's cascode and leaves MN5's
-alone. On the forced-mode core it moves the copy error from 0.03 % to 0.06 % up to
-0.56 % to 0.68 % over the corners (the faults check of `signoff run signoff/potentiostat.toml`), far inside the 3 % row, so the fault is not caught and
+alone. On the forced-mode core it moves the worst copy error from 0.07 % to 0.08 % up to
+0.59 % to 0.73 % over the corners (the faults check of `signoff run signoff/potentiostat.toml`), far inside the 3 % row, so the fault is not caught and
 stands as a listed miss. The plan's fault relied on strong-inversion cascodes, where the
 same change put MN6 into triode and moved the copy by 9 % to 12 %. The output-resistance
 row of the mirror is locked and was not thinned to catch it.
