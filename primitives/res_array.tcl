@@ -48,6 +48,7 @@ proc lp::res_array {cell w l pattern nets args} {
         lappend places [list $letter $k]
     }
     set strips {}
+    set joints {}
     foreach place $places {
         lassign $place letter k
         if {$letter eq "D"} {
@@ -67,6 +68,7 @@ proc lp::res_array {cell w l pattern nets args} {
         set bottom ""
         if {$k < $total - 1} {
             set [expr {$k % 2 ? "bottom" : "top"}] ${letter}_j$k
+            lappend joints ${letter}_j$k
         }
         if {$k > 0} {
             set [expr {($k - 1) % 2 ? "bottom" : "top"}] ${letter}_j[expr {$k - 1}]
@@ -80,6 +82,15 @@ proc lp::res_array {cell w l pattern nets args} {
             }
         }
         lappend strips [list $bottom $top]
+    }
+
+    # A joint must not take the name of a port, or the two would be joined.
+    dict for {letter roles} $nets {
+        dict for {role net} $roles {
+            if {$net in $joints || $net eq $rail && $letter in $letters} {
+                lp::refuse nets $nets "net $net is also the name of a joint or the rail"
+            }
+        }
     }
 
     # TRACK ROWS
@@ -137,7 +148,7 @@ proc lp::res_array {cell w l pattern nets args} {
         lassign [dict get [set $side] [dict get $row_of $net]] t1 t2
         set a [tcl::mathfunc::min {*}$xs]
         set b [tcl::mathfunc::max {*}$xs]
-        set port [expr {![string match *_j* $net]}]
+        set port [expr {$net ni $joints}]
         if {$net eq $rail || ($port && $join eq "parallel")} {
             set a 0
             set b $x_end

@@ -327,6 +327,18 @@ test res-nets-role {a half without its n end} -body {
     resistors 0.35 10 DABD {A {p A1} B {p B1 n B2}}
 } -returnCodes error -match glob -result {parameter nets: letter A has no n net*}
 
+test res-joint-name {a port named like a joint} -body {
+    resistors 0.35 10 DAAD {A {p A1 n A_j0}}
+} -returnCodes error -match glob -result {parameter nets: net A_j0 is also the name of a joint*}
+
+test res-rail-name {a half ending on the rail net} -body {
+    resistors 0.35 10 DAAD {A {p A1 n VSS}}
+} -returnCodes error -match glob -result {parameter nets: net VSS is also the name of a joint or the rail*}
+
+test res-port-underscore {a port whose name holds _j but is no joint} -body {
+    lsort [dict keys [dict get [resistors 0.35 10 DAAD {A {p IN_j n OUT}}] ports]]
+} -result {IN_j OUT VSS}
+
 test res-join {a join that is neither series nor parallel} -body {
     resistors 0.35 10 DABD $halves -join both
 } -returnCodes error -match glob -result {parameter join: join is series or parallel*}

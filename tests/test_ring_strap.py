@@ -10,7 +10,7 @@ import numpy
 here = os.path.dirname(os.path.abspath(__file__))
 sys.path[:0] = [os.path.join(here, "..", "checks"), os.path.join(here, "cases")]
 
-import ring_gds
+import ring_check_gds as gds
 import ring_strap
 
 SHEET = ring_strap.sheet_resistance(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -20,6 +20,18 @@ def width_for(ohm, height, strap):
     """Outer width whose strap resistance is ohm, rounded to the 5 nm grid."""
     width = 2 * strap * ohm / SHEET - (height - strap) + strap
     return round(width / 0.005) * 0.005
+
+
+def write_rings(path, rings):
+    """rings holds (cell name, outer width, outer height, strap, gap) in um, placed side by side."""
+    layout = gds.new_layout()
+    top = layout.create_cell("top")
+    x = 0.0
+    for name, width, height, strap, gap in rings:
+        cell = gds.ring_cell(layout, name, "ptap", strap, strap, width - strap, height - strap, tap=strap, gap=gap)
+        gds.place(top, cell, x)
+        x += width + 5
+    return gds.write(layout, path)
 
 
 class RingStrapTest(unittest.TestCase):
@@ -39,7 +51,7 @@ class RingStrapTest(unittest.TestCase):
         return code, out.getvalue()
 
     def test_small_ring_passes(self):
-        gds = ring_gds.write(self.path("small.gds"), [("lp_ring_small", 5.25, 5.25, 0.6, 0)])
+        gds = write_rings(self.path("small.gds"), [("lp_ring_small", 5.25, 5.25, 0.6, 0)])
         code, text = self.run_check(gds)
         self.assertEqual(code, 0, text)
         expected = SHEET * (4.65 + 4.65) / 0.6 / 2
@@ -47,14 +59,14 @@ class RingStrapTest(unittest.TestCase):
 
     def test_just_over_limit_fails(self):
         width = width_for(20.05, 3.0, 0.6)
-        gds = ring_gds.write(self.path("over.gds"), [("lp_ring_long", width, 3.0, 0.6, 0)])
+        gds = write_rings(self.path("over.gds"), [("lp_ring_long", width, 3.0, 0.6, 0)])
         code, text = self.run_check(gds)
         self.assertEqual(code, 1, text)
         self.assertIn("above 20 Ohm", text)
 
     def test_just_under_limit_passes(self):
         width = width_for(19.95, 3.0, 0.6)
-        gds = ring_gds.write(self.path("under.gds"), [("lp_ring_long", width, 3.0, 0.6, 0)])
+        gds = write_rings(self.path("under.gds"), [("lp_ring_long", width, 3.0, 0.6, 0)])
         code, text = self.run_check(gds)
         self.assertEqual(code, 0, text)
 
@@ -62,14 +74,14 @@ class RingStrapTest(unittest.TestCase):
         short = ("lp_ring_short", 6.0, 3.0, 0.6, 0)
         long = ("lp_ring_long", width_for(30, 3.0, 0.6), 3.0, 0.6, 0)
         for order in ([short, long], [long, short]):
-            gds = ring_gds.write(self.path("two.gds"), order)
+            gds = write_rings(self.path("two.gds"), order)
             code, text = self.run_check(gds)
             self.assertEqual(code, 1, text)
             self.assertIn("lp_ring_long has 30.0", text)
 
     def test_worst_over_files_in_either_order(self):
-        small = ring_gds.write(self.path("a.gds"), [("lp_ring_a", 6.0, 3.0, 0.6, 0)])
-        large = ring_gds.write(self.path("b.gds"), [("lp_ring_b", width_for(15, 3.0, 0.6), 3.0, 0.6, 0)])
+        small = write_rings(self.path("a.gds"), [("lp_ring_a", 6.0, 3.0, 0.6, 0)])
+        large = write_rings(self.path("b.gds"), [("lp_ring_b", width_for(15, 3.0, 0.6), 3.0, 0.6, 0)])
         for paths in ([small, large], [large, small]):
             code, text = self.run_check(*paths)
             self.assertEqual(code, 0, text)
@@ -77,13 +89,13 @@ class RingStrapTest(unittest.TestCase):
             self.assertIn("lp_ring_b", text.splitlines()[-1])
 
     def test_open_ring_fails(self):
-        gds = ring_gds.write(self.path("open.gds"), [("lp_ring_open", 6.0, 3.0, 0.6, 0.005)])
+        gds = write_rings(self.path("open.gds"), [("lp_ring_open", 6.0, 3.0, 0.6, 0.005)])
         code, text = self.run_check(gds)
         self.assertEqual(code, 1, text)
         self.assertIn("not closed", text)
 
     def test_no_ring_fails(self):
-        gds = ring_gds.write(self.path("none.gds"), [("lp_row_plain", 6.0, 3.0, 0.6, 0)])
+        gds = write_rings(self.path("none.gds"), [("lp_row_plain", 6.0, 3.0, 0.6, 0)])
         code, text = self.run_check(gds)
         self.assertEqual(code, 1, text)
         self.assertIn("no ring cell", text)
