@@ -1,10 +1,11 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON = $(PYTHON_EXE)
 CELLS = ring_ptap ring_nwell mirror_n mirror_p pair_n pair_p res_array
+LOGIC_CELLS = logic_inv logic_nand2 logic_nor2 logic_dffr
 PRIMITIVES = $(wildcard primitives/*.tcl)
-GDS = $(CELLS:%=build/gds/%.gds)
+GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=build/gds/%.gds)
 
-.PHONY: layout netlist check signoff test clean
+.PHONY: layout netlist rtl-test liberty check signoff test clean
 
 # LAYOUT
 layout: $(GDS)
@@ -16,14 +17,51 @@ build/gds/%.gds: cells/%.tcl $(PRIMITIVES)
 	@test -s $@
 
 # NETLISTS
-# The instance schematics are SPICE files under cells/, read as they are. The xschem
-# schematics and the synthesised mode logic come with the potentiostat.
-netlist:
-	@mkdir -p build/spice
+# The instance schematics are SPICE files under cells/, read as they are. The mode
+# logic is synthesised onto the logic cells with the typical Liberty, and its
+# transistor netlist is typed out from Yosys's. The logic bench reads the
+# testbench's inputs and the RTL's outputs from build/logic.
+SYNTH_LIB = lib/limpa_logic__tt.lib
+LOGIC_SCHEMATICS = $(LOGIC_CELLS:%=cells/%.spice)
+
+netlist: build/spice/mode_logic.spice build/logic/stimulus.inc
+
+build/synth/mode_logic.json: rtl/mode_logic.v synth/mode_logic.tcl $(SYNTH_LIB)
+	@mkdir -p build/synth build/logs
+	TMPDIR=/tmp LIMPA_LIB=$(SYNTH_LIB) LIMPA_OUT=$@ yosys -q -l build/logs/synth.log -c synth/mode_logic.tcl
+
+build/spice/mode_logic.spice: build/synth/mode_logic.json synth/write_spice.py $(LOGIC_SCHEMATICS)
+	$(PYTHON) synth/write_spice.py $< $@ $(LOGIC_SCHEMATICS)
+
+build/logic/vectors.txt: rtl/mode_logic.v tests/mode_logic_tb.v
+	@mkdir -p build/logic
+	iverilog -g2005 -o build/logic/mode_logic_tb.vvp rtl/mode_logic.v tests/mode_logic_tb.v
+	vvp -n build/logic/mode_logic_tb.vvp +vectors=$@.part >build/logic/mode_logic_tb.log
+	mv $@.part $@
+
+build/logic/stimulus.inc: build/logic/vectors.txt benches/logic_stimulus.py
+	$(PYTHON) benches/logic_stimulus.py $< $@
+
+# The stand-alone RTL tests, on the RTL and on the synthesised gates.
+rtl-test: build/synth/mode_logic.json
+	@mkdir -p build/logic
+	iverilog -g2005 -o build/logic/rtl_test.vvp rtl/mode_logic.v tests/mode_logic_tb.v
+	vvp -n build/logic/rtl_test.vvp | tee build/logic/rtl_test.log
+	grep -q '^mode_logic tests: PASS' build/logic/rtl_test.log
+	TMPDIR=/tmp yosys -q -p 'read_json build/synth/mode_logic.json; write_verilog -noattr build/logic/mode_logic_gates.v'
+	iverilog -g2005 -gspecify -o build/logic/gate_test.vvp $(LOGIC_CELLS:%=cells/%.v) build/logic/mode_logic_gates.v tests/mode_logic_tb.v
+	vvp -n build/logic/gate_test.vvp | tee build/logic/gate_test.log
+	grep -q '^mode_logic tests: PASS' build/logic/gate_test.log
+
+# LIBERTY
+# Characterised by hand after a layout change, and committed.
+liberty:
+	$(PYTHON) lib/characterise.py
 
 # OWN CHECKS
-check: layout
+check: layout rtl-test
 	LIMPA_CELL=tests/primitives_test.tcl $(MAGIC) primitives/build_cell.tcl </dev/null
+	LIMPA_CELL=tests/logic_test.tcl $(MAGIC) primitives/build_cell.tcl </dev/null
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	$(PYTHON) checks/ring_check.py $(GDS)
 	$(PYTHON) checks/ring_strap.py --max 20 build/gds/ring_ptap.gds build/gds/ring_nwell.gds
@@ -31,6 +69,7 @@ check: layout
 # SIGN-OFF
 signoff: layout netlist
 	signoff run signoff/primitives.toml
+	signoff run signoff/logic_cells.toml
 	signoff run signoff/potentiostat.toml
 
 test: check signoff

@@ -15,12 +15,14 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 
 PRIMITIVES = ("lp_mirror_", "lp_pair_", "lp_res_", "lp_row_", "lp_logic_")
+LOGIC = "lp_logic_"
 RING = "lp_ring_"
 
 NO_RING = "no closed ring around it"
 WRONG_KIND = "ring of the wrong kind"
 OUTSIDE = "outside its ring"
 STRAY = "not in a primitive cell"
+UNTIED = "PMOS in an n-well with no n-tap"
 
 
 def is_primitive(name):
@@ -117,6 +119,10 @@ def overlaps(piece, hole):
     return piece.bbox().overlaps(hole.bbox()) and not (db.Region(piece) & db.Region(hole)).is_empty()
 
 
+def tied(piece, wells, ntap):
+    return any(overlaps(piece, well) and not (db.Region(well) & ntap).is_empty() for well in wells.each())
+
+
 def verdict(piece, need, found):
     right = [hole for _, kind, holes in found if kind == need for hole in holes]
     wrong = [hole for _, kind, holes in found if kind != need for hole in holes]
@@ -133,8 +139,10 @@ def verdict(piece, need, found):
 # Returns the faults as (cell name, fault, box) and the count of pieces judged.
 def judge(layout, top):
     nwell = flat(layout, top, NWELL)
+    nsdm = flat(layout, top, NSDM)
+    ntap = flat(layout, top, TAP) & nwell & nsdm
     marks = flat(layout, top, RPM) + flat(layout, top, POLYRES)
-    found, faults = rings(layout, top, nwell, flat(layout, top, NSDM), flat(layout, top, PSDM))
+    found, faults = rings(layout, top, nwell, nsdm, flat(layout, top, PSDM))
 
     diffusion = grouped(layout, top, DIFFUSION, is_owner)
     poly = grouped(layout, top, POLY, is_owner)
@@ -150,11 +158,17 @@ def judge(layout, top):
             if not stray.is_empty():
                 faults.append((name, STRAY, stray.bbox()))
             continue
+        # Logic cells stand in rows inside one p-tap ring, and their PMOS take the body
+        # from the n-tap row of their own well.
+        logic = name.startswith(LOGIC)
         missed = {}
         for need, region in (("nwell", material & nwell), ("ptap", material - nwell), ("ptap", resistors)):
             for piece in region.merged().each():
                 pieces += 1
-                fault = verdict(piece, need, found)
+                if logic and need == "nwell":
+                    fault = verdict(piece, "ptap", found) or (None if tied(piece, nwell, ntap) else UNTIED)
+                else:
+                    fault = verdict(piece, need, found)
                 if fault:
                     box, count = missed.get(fault, (db.Box(), 0))
                     missed[fault] = (box + piece.bbox(), count + 1)

@@ -175,5 +175,10 @@ simulation. Each held for the plan as written.
      - The filter is held in reset during power-down and until a bias-ready signal shows
        that the comparator works. The selection bench adds a power-down to auto sequence
        in both polarities.
-     - Not built yet. Row ``wake_selection`` is written in ``signoff/potentiostat.toml``
-       and pending.
+     - Built in the mode logic. ``rtl/mode_logic.v`` clears its filter while PD is set
+       and while its ``bias_ok`` input is low, and ``tests/mode_logic_tb.v`` (``make
+       rtl-test``, on the RTL and on the synthesised gates) leaves power-down in auto
+       mode in both polarities with the comparator resting at the wrong level and
+       ``bias_ok`` late, and finds no path enabled before four good samples. The
+       comparator's bias-ready output and the select bench's wake sequence are not built
+       yet, so row ``wake_selection`` stays pending.

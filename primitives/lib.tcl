@@ -217,3 +217,24 @@ proc lp::shift {span dy} {
     lassign $span a b
     return [list [expr {$a + $dy}] [expr {$b + $dy}]]
 }
+
+# The LEF abstract goes beside the GDS, in build/lef. Ports named in outputs are
+# outputs, VDD and VSS are the supplies, and every other port is an input.
+proc lp::write_lef {cell outputs} {
+    load $cell -silent
+    select top cell
+    port makeall
+    for {set index [port first]} {$index <= [port last]} {incr index} {
+        set net [port $index name]
+        switch -- $net {
+            VDD {port $net class inout; port $net use power}
+            VSS {port $net class inout; port $net use ground}
+            default {
+                port $net class [expr {$net in $outputs ? "output" : "input"}]
+                port $net use signal
+            }
+        }
+    }
+    file mkdir build/lef
+    lef write build/lef/$cell.lef -hide
+}

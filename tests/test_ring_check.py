@@ -155,6 +155,54 @@ class RingCheckTest(unittest.TestCase):
         gds.paint(top, gds.NWELL, gds.region(layout, -1, -1, 7, 0.5))
         self.assertFails(gds.write(layout, self.path("welled.gds")), "lp_ring_x: ring of unclear kind")
 
+    # LOGIC CELLS
+    def logic_row(self, name, ring="ptap", hole=(0, 0, 12, 10), cells=((1, 1, 5, 9, {}), (5, 1, 9, 9, {}))):
+        """Logic cells abutted in a row inside one ring."""
+        layout = gds.new_layout()
+        top = layout.create_cell("mode_logic")
+        for n, (x1, y1, x2, y2, options) in enumerate(cells):
+            gds.place(top, gds.logic_cell(layout, f"lp_logic_{n}", x1, y1, x2, y2, **options))
+        if ring:
+            gds.place(top, gds.ring_cell(layout, "lp_ring_logic", ring, *hole))
+        return gds.write(layout, self.path(name))
+
+    def test_logic_row_in_ptap_ring_passes(self):
+        self.assertPasses(self.logic_row("logic.gds"))
+
+    def test_logic_on_inner_edge_passes(self):
+        self.assertPasses(self.logic_row("logic_edge.gds", hole=(0, 2, 12, 10)))
+
+    def test_logic_without_ring_fails(self):
+        text = self.assertFails(self.logic_row("logic_bare.gds", ring=None), "lp_logic_0: no closed ring around it (2 pieces)")
+        self.assertIn("lp_logic_1: no closed ring around it (2 pieces)", text)
+
+    def test_logic_in_nwell_ring_fails(self):
+        self.assertFails(self.logic_row("logic_nwell.gds", ring="nwell"), "lp_logic_0: ring of the wrong kind")
+
+    def test_logic_one_grid_outside_fails(self):
+        self.assertFails(self.logic_row("logic_bottom.gds", hole=(0, 2.005, 12, 10)), "lp_logic_0: outside its ring")
+
+    def test_ring_across_logic_well_fails(self):
+        self.assertFails(self.logic_row("logic_top.gds", hole=(0, 0, 12, 7.995)), "lp_ring_logic: ring of unclear kind",
+                         "lp_logic_0: ring of the wrong kind")
+
+    def test_logic_well_without_ntap_fails(self):
+        for untied in (0, 1):
+            with self.subTest(untied=untied):
+                cells = [(1, 1, 5, 9, {}), (6, 1, 10, 9, {})]
+                cells[untied] = cells[untied][:4] + ({"ntap": False},)
+                text = self.assertFails(self.logic_row(f"logic_untied{untied}.gds", cells=cells),
+                                        f"lp_logic_{untied}: PMOS in an n-well with no n-tap")
+                self.assertNotIn(f"lp_logic_{1 - untied}:", text)
+
+    def test_logic_ntap_in_other_well_fails(self):
+        cells = ((1, 1, 5, 9, {"well_split": True}),)
+        self.assertFails(self.logic_row("logic_split.gds", cells=cells), "lp_logic_0: PMOS in an n-well with no n-tap")
+
+    def test_logic_shares_ntap_of_abutted_neighbour(self):
+        cells = ((1, 1, 5, 9, {"ntap": False}), (5, 1, 9, 9, {}))
+        self.assertPasses(self.logic_row("logic_shared.gds", cells=cells))
+
     # DEVICES OUTSIDE PRIMITIVES
     def test_device_in_plain_cell_fails(self):
         for holder in ("amp_core", "cell"):

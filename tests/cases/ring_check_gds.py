@@ -95,3 +95,27 @@ def place(parent, child, x=0.0, y=0.0, angle=0, mirror=False, columns=1, pitch=0
 def write(layout, path):
     layout.write(path)
     return path
+
+
+def logic_cell(layout, name, x1, y1, x2, y2, ntap=True, well_split=False):
+    """A logic cell in the box (x1, y1)-(x2, y2) um: a p-tap strip at the bottom, an NMOS
+    diffusion, a PMOS diffusion in an n-well over the top half and an n-tap strip in that
+    well at the top. ntap=False leaves the n-tap out, and well_split=True puts the n-tap
+    in a second n-well beside the PMOS one."""
+    cell = layout.create_cell(name)
+    middle = round((y1 + y2) / 2, 3)
+    paint(cell, TAP, region(layout, x1, y1, x2, y1 + 0.5))
+    paint(cell, PSDM, region(layout, x1, y1, x2, y1 + 0.5))
+    paint(cell, DIFFUSION, region(layout, x1 + 0.5, y1 + 1.0, x2 - 0.5, middle - 1.0))
+    paint(cell, NSDM, region(layout, x1 + 0.5, y1 + 1.0, x2 - 0.5, middle - 1.0))
+    paint(cell, DIFFUSION, region(layout, x1 + 0.5, middle + 0.5, x2 - 0.5, y2 - 1.0))
+    paint(cell, PSDM, region(layout, x1 + 0.5, middle + 0.5, x2 - 0.5, y2 - 1.0))
+    if well_split:
+        paint(cell, NWELL, region(layout, x1, middle, x2, y2 - 0.7))
+        paint(cell, NWELL, region(layout, x1, y2 - 0.6, x2, y2))
+    else:
+        paint(cell, NWELL, region(layout, x1, middle, x2, y2))
+    if ntap:
+        paint(cell, TAP, region(layout, x1, y2 - 0.5, x2, y2))
+        paint(cell, NSDM, region(layout, x1, y2 - 0.5, x2, y2))
+    return cell

@@ -1,0 +1,24 @@
+source [file join [file dirname [info script]] .. primitives logic.tcl]
+source [file join [file dirname [info script]] .. primitives guard_ring.tcl]
+
+set logic [lp::logic lp_logic_dffr dffr]
+set ring [lp::ring_around lp_ring_logic_dffr ptap [dict get $logic box] 1.2 -net VSS]
+
+lp::start_cell logic_dffr
+lp::place logic_dffr lp_logic_dffr 0 0
+lp::place logic_dffr lp_ring_logic_dffr 0 0
+
+# VSS rail to the ring on both sides
+lassign [dict get $logic rails VSS] x1 y1 x2 y2
+lp::tie_to_ring $ring [list $y1 $y2] $x1 $x2
+
+# PINS
+foreach net {D CLK RN Q} {
+    lp::pin $net m2 {*}[dict get $logic pins $net]
+}
+foreach net {VDD VSS} {
+    lp::pin $net m1 {*}[dict get $logic rails $net]
+}
+
+lp::write_gds logic_dffr
+lp::write_lef logic_dffr Q

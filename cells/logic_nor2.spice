@@ -1,0 +1,7 @@
+* logic_nor2: 3.3 V two-input NOR
+.subckt logic_nor2 A B Y VDD VSS
+XPA X A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5
+XPB Y B X VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5
+XNA Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XNB Y B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+.ends logic_nor2

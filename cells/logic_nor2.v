@@ -1,0 +1,9 @@
+`timescale 1ns / 1ps
+module logic_nor2 (input A, input B, output Y);
+    assign Y = ~(A | B);
+
+    specify
+        (A => Y) = (0.3, 0.3);
+        (B => Y) = (0.3, 0.3);
+    endspecify
+endmodule

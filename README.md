@@ -6,7 +6,8 @@ a common-centroid pair, a `res_high_po` resistor array, and p-tap and n-well gua
 Blocks are built from these primitives only, using `sky130_fd_pr__nfet_g5v0d10v5` and
 `sky130_fd_pr__pfet_g5v0d10v5` at 3.3 V and `sky130_fd_pr__res_high_po`. The first block
 is a unified potentiostat for amperometric glucose sensors, whose sub-blocks exist as
-schematics so far (`doc/potentiostat_design.md`).
+schematics so far (`doc/potentiostat_design.md`). Its mode logic is synthesised onto
+3.3 V logic cells of the library's own (`doc/primitives.md`).
 
 ## Set-up
 
@@ -26,7 +27,9 @@ prints the open rows of `signoff/pending`.
 |---|---|
 | Magic 8.3 | the generators, and GDS output |
 | `signoff` | the project's sign-off: KLayout and Magic DRC, netgen LVS, Magic extraction and the ngspice benches over corners and mismatch |
-| ngspice | benches, through `signoff` |
+| ngspice | benches, through `signoff`, and the logic cells' characterisation |
+| Yosys | synthesis of the mode logic onto the logic cells |
+| Icarus Verilog | the mode logic's tests and the logic bench's vectors |
 | KLayout (the `klayout` Python module of `$PYTHON_EXE`) | the project's own layout checks |
 | the SKY130A PDK under `$PDK_ROOT` | models, Magic technology and rule decks |
 
@@ -42,6 +45,8 @@ is not a sign-off.
 | `cells/` | sized primitive instances (a short Tcl call and a SPICE schematic each), and the SPICE schematics of the potentiostat's sub-blocks |
 | `benches/` | ngspice decks that `signoff` runs on the extracted netlists |
 | `checks/` | the project's own layout checks: guard-ring containment and ring strap resistance |
+| `rtl/`, `synth/` | the mode logic, its synthesis script and the writer of its transistor netlist |
+| `lib/` | the logic cells' characteriser and its Liberty files, one per corner |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | tests of the generators and checks; `tests/cases/` holds inputs we write |
+| `tests/` | tests of the generators, the checks and the mode logic; `tests/cases/` holds inputs we write |
 | `doc/` | design notes |

@@ -107,6 +107,54 @@ fs_cold (ratio near 3e-6) and at release at tt, ss_cold and fs_cold. With that f
 the reference still starts by itself on the 10 ms ramp at every corner, and on the 10 us
 ramp at the hot corners.
 
+## Mode logic
+
+The mode logic (`rtl/mode_logic.v`) decodes MODE and filters the comparator. Its ports
+are those of the plan except POL, which is the positive-path enable itself and is taken
+from `en_pos` at the top, so the netlist holds no two ports on one net.
+
+| Port | Direction | Function |
+|---|---|---|
+| `cmp` | input | comparator output, 1 for a positive cell voltage (VIN below VCM) |
+| `mode[1:0]` | input | 00 auto, 01 force positive, 10 force negative, 11 power-down |
+| `clk` | input | filter clock, 10 kHz to 1 MHz |
+| `rst_n` | input | asynchronous reset, active low |
+| `bias_ok` | input | high once the comparator's bias works |
+| `en_pos`, `en_neg` | output | path enables, also POL (`en_pos`) |
+| `pd` | output | power-down |
+
+In the forced modes and in power-down the outputs are a combinational function of MODE.
+In auto mode the comparator is synchronised by two flip-flops and a 3-bit counter counts
+the run of equal samples. The polarity is taken, and the matching path enabled, on the
+fourth equal sample, six CLK edges after the comparator settles. The filter is cleared
+while RSTN is low, in power-down and while `bias_ok` is low, so after any of them both
+paths stay off until four samples of a working comparator have been taken (case 3 of
+the second review). The counter starts at -3, so the two reset values that leave the
+synchroniser first are never counted as samples.
+
+The stand-alone tests (`tests/mode_logic_tb.v`, run by `make rtl-test` on the RTL and on
+the synthesised gates) cover every mode and every change between modes, runs of three
+and four equal samples, chatter at the clock rate and in runs of up to three, leaving
+power-down in auto in both polarities with `bias_ok` late, a comparator still wrong when
+`bias_ok` rises, a bias lost in auto mode and RSTN in every mode. The fault
+`debounce_bypass` lets the raw comparator select the path, and the tests then fail.
+
+Yosys maps the RTL onto the four logic cells (`doc/primitives.md`) with the typical
+Liberty, and `synth/write_spice.py` types out the transistor netlist, committed as
+`cells/mode_logic.spice` and compared with each rebuild. The flip-flop has a clear only,
+so the counter's reset value of 5 is reached through inverters around two flops.
+ABC's default mapper fails on a library without a buffer, so the older `map` command is
+used.
+
+The `logic` bench drives the transistor netlist with the inputs of the testbench's run on
+the RTL, through 2 ns edges, and compares its three outputs with the RTL's outputs of
+that same run, 100 ns before each of the 640 rising CLK edges. `make netlist` writes both
+as PWL sources (`benches/logic_stimulus.py`). We first ran the RTL inside ngspice with
+`d_cosim`. Verilator reorders a module's ports there, and with Icarus the digital bridges
+needed a step limit of 20 ns. Without it some flip-flop transitions were integrated
+wrongly, and the count of differing samples changed from run to run. With plain PWL
+sources the default step gives no mismatch and the run takes half the time.
+
 ## Results on the schematic
 
 All figures are from `signoff run signoff/potentiostat.toml` on the schematics (layout
@@ -165,8 +213,14 @@ row of the mirror is locked and was not thinned to catch it.
 
 ## Open items
 
-- The comparator, the mode logic and the top `potentiostat` are not drawn, so the locked
-  rows of the block stay open and the forced-mode core holds their limits meanwhile.
+- The comparator and the top `potentiostat` are not drawn, so the locked rows of the
+  block stay open and the forced-mode core holds their limits meanwhile. The mode logic
+  exists as RTL and as a transistor netlist, without a layout.
+- The flip-flop races through on slow CLK edges. On the schematic at tt a three-stage
+  shift register failed with 60 ns edges and worked with 30 ns. The extracted cell worked
+  with 40 ns edges at tt and both cold corners and with 80 ns at the hot corners. The
+  CLK pin drives the eight flip-flops directly, so the datasheet must limit the CLK edge
+  time, or the mode logic needs a clock buffer.
 - The return mirror takes its bias current from the bias block's second output, which is
   meant for the comparator. The bias block needs a third output once the comparator is
   placed.

@@ -193,3 +193,138 @@ The mirrors' rings are long and thin. The same formula gives 56.7 Ohm for `lp_ri
 (468.9 um by 22.0 um) and 51.4 Ohm for `lp_ring_p`. No row of the specification applies to
 them, but a block that sends substrate current through them, or a folded mirror, would
 need a wider strap.
+
+## Logic cells
+
+`lp::logic` draws one 3.3 V static CMOS cell in g5v0d10v5 devices: an inverter (`inv`),
+a two-input NAND (`nand2`), a two-input NOR (`nor2`) or a D flip-flop with an active-low
+clear (`dffr`). Options `-p`, `-n` and `-l` set the PMOS width, the NMOS width and the
+channel length, and default to the sizes of the schematics under `cells/`. Every cell
+is drawn in one row of 7.045 um, with the PMOS in an n-well along the top and the NMOS
+along the bottom, so the mode logic can place them side by side. Logic cells carry no
+dummy fingers, because nothing in them needs matching.
+
+The row, measured from the cell's bottom edge:
+
+| Level | Span (um) |
+|---|---|
+| VSS rail, metal1 | 0 to 0.40 |
+| p-tap strip, full width | 0 to 0.29 |
+| NMOS diffusion, top-aligned | up to 2.16 |
+| gate contact tracks in the gap | 2.435 and 2.835 |
+| n-well, full width | 2.50 to 7.045 |
+| PMOS diffusion, bottom-aligned | from 3.155 |
+| n-tap strip, 0.33 um in from the sides | 6.425 to 6.715 |
+| VDD rail, metal1 | 6.425 to 7.045 |
+
+A poly column crosses both diffusions wherever a PMOS and an NMOS share a gate, and
+neighbouring devices on a common net share their strip. Source and drain strips rise in
+local interconnect to the rails or to metal1 tracks, and gates are contacted on the two
+tracks in the gap. The flip-flop's four transmission-gate columns have split poly, with
+the PMOS half contacted above the PMOS and the NMOS half below the NMOS. CB and C run on
+one track on each of those sides, taken from their inverter strips, and RN has a third
+track above the PMOS. The flip-flop has one diffusion break in both rows, after the clock
+inverters, and two in the PMOS row alone.
+
+### Pins and sizes
+
+Each signal pin is a metal2 stripe, 0.26 um wide, from the bottom edge to the top edge,
+so a router can reach it from a channel above or below the row. No other metal2 is
+drawn, and metal3 and above stay unused. The generator returns the cell's box, the pin
+stripes and the rail boxes in internal units (5 nm). Places below are stripe centres
+from the cell's left edge at the default sizes.
+
+| Cell | P / N / L (um) | Width (um) | Area (um2) | Pins |
+|---|---|---|---|---|
+| `inv` | 1.5 / 0.75 / 0.5 | 1.69 | 11.91 | A 0.455, Y 1.235 |
+| `nand2` | 1.5 / 1.5 / 0.5 | 2.48 | 17.47 | A 0.845, B 1.385, Y 2.025 |
+| `nor2` | 3 / 0.75 / 0.5 | 2.48 | 17.47 | A 0.845, B 1.385, Y 2.025 |
+| `dffr` | 1 / 0.5 / 0.5 | 12.00 | 84.54 | CLK 0.845, D 2.575, RN 5.335, Q 11.545 |
+
+Eight flip-flops and forty two-input gates take about 1,400 um2 before routing. Widths
+above what the row holds are refused. That is 3 um PMOS and 1.5 um NMOS for the gates,
+and 1.88 um PMOS and 0.815 um NMOS for the flip-flop, whose extra tracks take the room.
+
+### Abutment
+
+Device diffusion keeps 0.33 um from the side edges, which the n-well needs around a PMOS
+and an n-tap in a cell standing alone. Across a junction this leaves 0.66 um between
+diffusions and 0.41 um between the implants of two cells. The p-tap strip, the n-well
+and both rails run to the side edges and merge with the neighbour's. Both side edges keep
+the same clearances, so a cell can be flipped left to right.
+
+The thick-oxide (HVI) and HVNTM markers leave a slot of 0.29 um between the NMOS of two
+abutted cells. Magic fills it in the parent cell when it writes the GDS, so a row must
+be written by Magic from placed cells, as the instances are. A scratch row of 128 cells,
+holding every ordered pair of the four cells in all four left-right flips inside one
+p-tap ring, gave no error in Magic's full rules on the placed cells, and none in the
+kit's KLayout deck or Magic's full rules on its written and flattened GDS (checked with
+`signoff run --only drc` on a scratch configuration).
+
+Rows cannot share a rail by flipping one upside down. The tap contacts of the two rails
+and the pin stripes of two cells would then meet at the shared edge. Stacked rows need a
+routing channel between them, and facing n-wells of two rows must be 2.0 um apart (HV
+n-well spacing) unless they are drawn as one.
+
+### Ring clearance
+
+The instances sit 1.2 um inside their p-tap ring. The ring's thick-oxide marker must then
+either stay 0.7 um clear of the cell's or merge with it everywhere. Magic merges gaps
+below 0.69 um only, and at a clearance of 0.5 um it merged part of the gap beside the
+NMOS and left a notch that failed hvi.2a. At 1.2 um the markers stay apart, and the
+PMOS and n-tap lie 1.53 um from the ring, against the 0.76 um of Magic's rule for MV
+diffusion in an n-well to a p-tap (diff/tap.20). The ring of the mode logic
+needs the same clearance from the boxes of its rows.
+
+The same closing limit matters inside a cell. The HVI gap between the p-tap strip and the
+NMOS is 0.695 um for an NMOS of 0.715 um, which neither merges nor meets hvi.2a, so that
+one width is drawn a grid step lower and the gap closes.
+
+### Parameter checks
+
+A length above 20 um or below 0.5 um, a width below 0.42 um or above what the row holds, a
+size off the 5 nm grid, an unknown function, an unknown option and a garbled argument are
+refused with an error that names the parameter. `tests/logic_test.tcl` runs in Magic with
+the same command line as `tests/primitives_test.tcl` and tries a value just past and just
+inside each limit.
+
+### Signed-off instances
+
+| Cell | Devices | Ports | Area with ring (um2) |
+|---|---|---|---|
+| `logic_inv` | 2 | A Y VDD VSS | 62.3 |
+| `logic_nand2` | 4 | A B Y VDD VSS | 71.0 |
+| `logic_nor2` | 4 | A B Y VDD VSS | 71.0 |
+| `logic_dffr` | 24 | D CLK RN Q VDD VSS | 175.9 |
+
+Each instance places its `lp_logic_` cell in a p-tap ring and joins the ring to the VSS
+rail on metal1 at both ends. Its ports are labelled in the top cell, the signal pins on
+their metal2 stripes and VDD and VSS on the rails. DRC with both decks and LVS pass on
+all four. A GDS carries no port order, so `signoff/logic_cells.toml` gives each cell its
+`ports`. In a scratch transient
+of the extracted `logic_dffr` at tt, Q followed D on each rising CLK edge and cleared
+while RN was low.
+
+## Characterisation
+
+`lib/characterise.py` writes one Liberty file per corner of `signoff/logic_cells.toml`
+(`lib/limpa_logic__<corner>.lib`) from ngspice runs of the netlists that `signoff
+extract` gives, with the kit's models of that corner. `make liberty` runs it, and its
+output is committed, so it must be run again after any change to a logic cell's layout.
+`signoff run signoff/logic_cells.toml` then simulates the cells afresh and compares.
+
+| Item | How it is measured |
+|---|---|
+| Delay | 50 % of the input to 50 % of the output |
+| Slew | 20 % to 80 % of the swing |
+| Tables | 7 input slews from 0.05 ns to 3 ns by 7 loads from 1 fF to 50 fF |
+| Setup, hold, recovery, removal | bisection to 0.5 ps on the simulated cell, at 4 slews from 0.05 ns to 3 ns of each pin |
+| Minimum pulse width | the same bisection on CLK high and low and on RN low |
+| Pin capacitance | charge drawn over the swing |
+| Leakage | supply current in each input state |
+
+The input edges are straight ramps. A run of all four cells at the five corners takes
+about 23 minutes with five ngspice processes. The Liberty area of each cell is the size of
+its LEF abstract, which is that of the signed-off instance with its ring, because
+signoff compares the two. In the rows of the mode logic the bare `lp_logic_` cells take
+between a fifth and a half of it.
