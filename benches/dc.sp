@@ -1,71 +1,106 @@
 dc: RE error, copy error and supply current in the forced modes
 * WE is held at VCM through an ammeter. IOUT reaches RM through a second ammeter.
-* VIN moves in 50 mV steps, which land on the 1 uA and 100 nA points (0.65 V, 1.55 V,
-* 1.75 V, 2.65 V). At ss_cold 10 mV steps took five times longer and moved the worst
-* copy error by 0.011 % and the worst RE error by less than 1 uV.
+* VIN takes six points on each path, the range ends and the 1 uA and 100 nA points
+* (0.65 V, 1.55 V, 1.75 V, 2.65 V). Every point needs gmin stepping, so the count of
+* points sets the run time. At tt a sweep in 50 mV steps gave the same worst RE error,
+* copy error and supply current to 0.1 %.
 .include $ROOT/tests/cases/glucose_cell.spice
-.param vin = 1.0 enp = 0 enn = 0
+.param vin = 1.0 mode1 = 0 mode0 = 0
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vdd / 2}
 Vwe cm we 0
 Xcell ce re we glucose_cell
 Vin vin 0 {vin}
-Venp enp 0 {enp}
-Venn enn 0 {enn}
-Vpd pd 0 0
-Xdut vin re ce iout rm enp enn pd vdd 0 potentiostat_core
+Vmode1 mode1 0 {mode1}
+Vmode0 mode0 0 {mode0}
+* RSTN is held low, which clears the filter's flip-flops. In the forced modes they select
+* nothing, and a cleared latch cannot rest in a metastable operating point, where the
+* gates it drives would draw crowbar current.
+Vclk clk 0 0
+Vrstn rstn 0 0
+Xdut vdd 0 vin cm re ce iout rm pol mode1 mode0 clk rstn potentiostat
 Vam iout rm 0
 
 .control
 let re_worst = 0
 let copy_worst = 0
 let idd_worst = 0
+let copy_pos_100n_pct = 0
+let copy_neg_100n_pct = 0
 
-* POSITIVE PATH
-alterparam enp = 3.3
-alterparam enn = 0
-reset
-dc vin 0.5 1.6 0.05
-let re_err = abs(v(re) - v(vin))
-let re_worst = vecmax(re_err)
-let iwe = abs(i(vwe))
-let icopy = i(vam)
+* POSITIVE PATH, FORCED
 * The copy band is chosen by VIN (|I_F| of 100 nA to 1 uA nominal), since the RE error
 * moves the measured current a little across either end.
-let band = (v(vin) ge 0.6499) * (v(vin) le 1.5501)
-let copy_err = band * 100 * abs(icopy - iwe) / iwe
-let copy_worst = vecmax(copy_err)
-let idd = -i(vdd)
-let idd_worst = vecmax(idd)
-let re_pos_mv = 1000 * re_worst
+alterparam mode1 = 0
+alterparam mode0 = 3.3
+foreach point 0.5 0.65 1.0 1.3 1.55 1.6
+  alterparam vin = $point
+  reset
+  op
+  let re_err = 1000 * abs(v(re) - v(vin))
+  let iwe = abs(i(vwe))
+  let signed = 100 * (i(vam) - iwe) / iwe
+  let idd = 1e6 * (-i(vdd))
+  if re_err > re_worst
+    let re_worst = re_err
+  end
+  if idd > idd_worst
+    let idd_worst = idd
+  end
+  if $point > 0.6
+    if $point < 1.56
+      if abs(signed) > copy_worst
+        let copy_worst = abs(signed)
+      end
+    end
+  end
+  if $point = 1.55
+    let copy_pos_100n_pct = signed
+  end
+  destroy all
+end
+let re_pos_mv = re_worst
 let copy_pos_pct = copy_worst
-* signed copy error at 100 nA (VIN = 1.55 V)
-let signed = 100 * (icopy - iwe) / iwe
-let copy_pos_100n_pct = signed[21]
 print re_pos_mv copy_pos_pct copy_pos_100n_pct
 
-* NEGATIVE PATH
-alterparam enp = 0
-alterparam enn = 3.3
-reset
-dc vin 1.7 2.65 0.05
-let in_range = v(vin) le 2.6000001
-let re_err = in_range * abs(v(re) - v(vin))
-let iwe = abs(i(vwe))
-let icopy = i(vam)
-let band = (v(vin) ge 1.7499) * (v(vin) le 2.6501)
-let copy_err = band * 100 * abs(icopy - iwe) / iwe
-let idd = -i(vdd) - iwe
-let re_neg_mv = 1000 * vecmax(re_err)
-let copy_neg_pct = vecmax(copy_err)
-* signed copy error at 100 nA (VIN = 1.75 V)
-let signed = 100 * (icopy - iwe) / iwe
-let copy_neg_100n_pct = signed[1]
+* NEGATIVE PATH, FORCED
+* RE is judged up to VIN = 2.6 V, and the copy up to 2.65 V. The cell current leaves
+* through VDD on this path, so it is taken out of the supply current.
+alterparam mode1 = 3.3
+alterparam mode0 = 0
+let re_neg_mv = 0
+let copy_neg_pct = 0
+foreach point 1.7 1.75 2.0 2.3 2.6 2.65
+  alterparam vin = $point
+  reset
+  op
+  let re_err = 1000 * abs(v(re) - v(vin))
+  let iwe = abs(i(vwe))
+  let signed = 100 * (i(vam) - iwe) / iwe
+  let idd = 1e6 * (-i(vdd) - iwe)
+  if $point < 2.61
+    if re_err > re_neg_mv
+      let re_neg_mv = re_err
+    end
+  end
+  if idd > idd_worst
+    let idd_worst = idd
+  end
+  if $point > 1.74
+    if abs(signed) > copy_neg_pct
+      let copy_neg_pct = abs(signed)
+    end
+  end
+  if $point = 1.75
+    let copy_neg_100n_pct = signed
+  end
+  destroy all
+end
 print re_neg_mv copy_neg_pct copy_neg_100n_pct
 
-let re_error_mv = 1000 * max(re_worst, vecmax(re_err))
-let copy_error_pct = max(copy_worst, vecmax(copy_err))
-let idd_ua = 1e6 * max(idd_worst, vecmax(idd))
+let re_error_mv = max(re_worst, re_neg_mv)
+let copy_error_pct = max(copy_worst, copy_neg_pct)
+let idd_ua = idd_worst
 print re_error_mv copy_error_pct idd_ua
 .endc
 .end

@@ -2,7 +2,7 @@ logic: the mode logic's transistors against its RTL on the Icarus test vectors
 
 * STIMULUS AND EXPECTED OUTPUTS
 * make netlist runs tests/mode_logic_tb.v on the RTL and writes every change of its
-* inputs and outputs. The inputs drive the transistor netlist through 2 ns edges, and
+* inputs and outputs. The inputs drive the transistor netlist through 0.2 ns edges, and
 * the RTL's outputs come back as the expected levels expect_*.
 .include "$ROOT/build/logic/stimulus.inc"
 

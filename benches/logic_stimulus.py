@@ -3,7 +3,9 @@ import sys
 
 INPUTS = ("cmp", "mode1", "mode0", "clk", "rst_n", "bias_ok")
 OUTPUTS = ("en_pos", "en_neg", "pd")
-EDGE = 2e-9
+# Edges of 0.2 ns. With 2 ns CLK edges ngspice's default step control let flip-flops of
+# some mismatch samples lose their state in one step on a clock edge.
+EDGE = 0.2e-9
 
 
 class VectorError(Exception):

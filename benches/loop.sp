@@ -2,26 +2,30 @@ loop: phase and gain margin of the RE loop with the cell attached
 * A voltage is injected between the cell's RE node and the block's RE pin. The pin is
 * an OTA gate, so one injection gives the loop gain.
 .include $ROOT/tests/cases/glucose_cell.spice
-.param vin = 1.0 enp = 0 enn = 0
+.param vin = 1.0 mode1 = 0 mode0 = 0
 Vdd vdd 0 {vdd}
 Vcm we 0 {vdd / 2}
 Xcell ce rec we glucose_cell
 Vinj re rec dc 0 ac 1
 Vin vin 0 {vin}
-Venp enp 0 {enp}
-Venn enn 0 {enn}
-Vpd pd 0 0
-Xdut vin re ce iout rm enp enn pd vdd 0 potentiostat_core
+Vmode1 mode1 0 {mode1}
+Vmode0 mode0 0 {mode0}
+* RSTN is held low, which clears the filter's flip-flops. In the forced modes they select
+* nothing, and a cleared latch cannot rest in a metastable operating point, where the
+* gates it drives would draw crowbar current.
+Vclk clk 0 0
+Vrstn rstn 0 0
+Xdut vdd 0 vin we re ce iout rm pol mode1 mode0 clk rstn potentiostat
 Vam iout rm 0
 
 .control
 let pm_worst = 1000
 let gm_worst = 1000
 
-* POSITIVE PATH
+* POSITIVE PATH, FORCED
 * VIN for |I_F| of 50 nA, 100 nA, 300 nA, 1 uA and 1.15 uA
-alterparam enp = 3.3
-alterparam enn = 0
+alterparam mode1 = 0
+alterparam mode0 = 3.3
 foreach point 1.60 1.55 1.35 0.65 0.50
   alterparam vin = $point
   reset
@@ -47,9 +51,9 @@ foreach point 1.60 1.55 1.35 0.65 0.50
   end
 end
 
-* NEGATIVE PATH
-alterparam enp = 0
-alterparam enn = 3.3
+* NEGATIVE PATH, FORCED
+alterparam mode1 = 3.3
+alterparam mode0 = 0
 foreach point 1.70 1.75 1.95 2.65 2.80
   alterparam vin = $point
   reset

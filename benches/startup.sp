@@ -9,13 +9,14 @@ startup: bias reference from VDD ramps and from power-down
 
 Vdd vdd 0 pwl(0 {vstart} {ramp} {vdd})
 Vpd pd 0 pwl(0 {pd_high} {release} {pd_high} {release + 1u} 0)
-Xdut pd iota icmp vcn vcp vdd 0 bias
+Xdut pd iota icmp iret vcn vcp vdd 0 bias
 
-* OTA AND COMPARATOR DIODES
+* OTA, COMPARATOR AND RETURN MIRROR DIODES
 Viota iota ota 0
 Xota ota ota 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 Vicmp icmp cmp 0
 Xcmp cmp cmp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+Xret iret iret 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 
 * CASCODE GATES
 Cvcn vcn 0 3p

@@ -1,4 +1,4 @@
-.subckt bias PD IOTA ICMP VCN VCP VDD VSS
+.subckt bias PD IOTA ICMP IRET VCN VCP VDD VSS
 
 * POWER-DOWN INVERTER
 XINVP PDB PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
@@ -51,6 +51,7 @@ XOFFVCP VCP PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 * OUTPUTS
 XIOTA IOTA PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 XICMP ICMP PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
+XIRET IRET PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 
 * VCN REPLICA
 XSRCN VCN PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8

@@ -29,11 +29,11 @@ First review
        least 200 uS in the active input pair, tail current steered to one pair, supply
        budget of 55 uA.
      - ``loop`` bench at every corner in both polarities from 50 nA to 1.15 uA, run on the
-       forced-mode schematic ``potentiostat_core`` by ``signoff run
-       signoff/potentiostat.toml`` (row ``core_phase_margin``): least margin 72.4 deg, at
+       block's schematic ``potentiostat``, each path forced through MODE, by ``signoff run
+       signoff/potentiostat.toml`` (row ``phase_margin``): least margin 72.4 deg, at
        VIN = 0.5 V and ss_cold, with the real gate load of 10.3 pF and an OTA gain of
-       47 dB to 53 dB (``doc/potentiostat_design.md``). The block's own row
-       ``phase_margin`` is pending until the top with comparator and mode logic exists.
+       47 dB to 53 dB (``doc/potentiostat_design.md``). The row is pending until the block
+       has a layout.
    * - 2
      - Copy error over 30 mismatch samples at 100 nA. The first plan used g_m/I_D of 14
        and 17 per volt. The planned sizes give 17.5 to 18.6 per volt at 27 C and 21 to 23
@@ -53,9 +53,10 @@ First review
        PMOS devices were not enough at -40 C, so the areas grew to 2,160 um2 and 2,880 um2
        (``doc/primitives.md``). The generator refuses a cascode shorter than 4 um, and each
        mirror bench prints ``sub_rise_pct``, which carries the copy cascode's substrate
-       current. On the forced-mode schematic the ``dc`` bench gives 1.68 % (30 samples at
-       tt) and 2.07 % (30 samples at each cold corner) in rows ``core_copy_error_mc`` and
-       ``core_copy_error_mc_cold``. The block rows stay pending until its top exists.
+       current. On the block's schematic the ``dc`` bench gives 1.86 % over 30 samples at
+       tt (row ``copy_error_mc``) and the ``copy`` bench 2.26 % over 30 samples at each
+       cold corner (row ``copy_error_mc_cold``). The rows stay pending until the block has
+       a layout.
    * - 3
      - Core area. With rings, full-length dummies at L = 20 um and one logic track per net
        the estimate came to 38,000 um2 to 39,500 um2, and about 40,300 um2 once finding 2
@@ -76,13 +77,17 @@ First review
        inversion. Run on the schematic first, listed as a miss if the sizing does not
        catch it, never caught by thinning a margin.
      - The fault ``cascode_half_width`` is a patch in ``tests/faults/`` run by
-       ``signoff run signoff/potentiostat.toml`` on the forced-mode schematic. The fix no
+       ``signoff run signoff/potentiostat.toml`` on the block's schematic. The fix no
        longer holds. The locked output-resistance row of ``mirror_n`` asks for 1 GOhm down
        to 0.65 V, which the strong-inversion 2/8 um cascode misses (298 MOhm at tt), so the
        cascodes were widened to 32/16 um. A half-width MN6 cascode then moves the copy
        error to only 0.59 % to 0.73 % over the corners, against the 3 % row, so the fault
        is not caught. It stays in as a listed miss (``potentiostat:faults:cascode_half_width``
-       in ``signoff/pending``), and no margin was thinned to catch it.
+       in ``signoff/pending``), and no margin was thinned to catch it. A second entry,
+       ``cascode_half_width_typical``, runs the same patch against the project row
+       ``copy_error_typical`` (copy error without mismatch, at most 0.5 %, the systematic
+       part of the copy budget), which the design meets at 0.083 % and the fault fails at
+       0.59 % to 0.73 %.
    * - 5
      - Verilog-A model state. OpenVAF here accepts ``@(cross())`` but never runs its body,
        and an unassigned variable reads 0 at the next step. A forced-mode agreement bench
@@ -162,10 +167,9 @@ simulation. Each held for the plan as written.
      - Both paths are sized for 3 sigma plus systematic below 3 % at 100 nA and -40 C. The
        mirror instances carry mismatch rows at both cold corners, and the block has a row
        of 30 copy-error samples at ss_cold and fs_cold.
-     - Fixed for the mirrors and the forced-mode schematic: the mirror rows at both cold
-       corners hold in ``signoff/primitives.toml``, and ``core_copy_error_mc_cold`` gives
-       2.07 % on the schematic. The block row ``copy_error_mc_cold`` is pending until the
-       block's top exists.
+     - Fixed on the schematic: the mirror rows at both cold corners hold in
+       ``signoff/primitives.toml``, and the block's row ``copy_error_mc_cold`` gives 2.26 %
+       at fs_cold on its schematic. The row is pending until the block has a layout.
    * - 6.3
      - Leaving power-down in auto mode. The comparator loses its bias in power-down and its
        output may rest at the positive level, so after four samples the filter holds the
@@ -179,6 +183,10 @@ simulation. Each held for the plan as written.
        and while its ``bias_ok`` input is low, and ``tests/mode_logic_tb.v`` (``make
        rtl-test``, on the RTL and on the synthesised gates) leaves power-down in auto
        mode in both polarities with the comparator resting at the wrong level and
-       ``bias_ok`` late, and finds no path enabled before four good samples. The
-       comparator's bias-ready output and the select bench's wake sequence are not built
-       yet, so row ``wake_selection`` stays pending.
+       ``bias_ok`` late, and finds no path enabled before four good samples. On the
+       block's schematic the comparator's READY drives ``bias_ok``, and the ``wake`` bench
+       leaves power-down in auto mode in both polarities with no wrong sample at any corner
+       (row ``wake_selection``) and the held polarity's path on for at least seven samples
+       of each 20 us window (row ``wake_selected``). The rows are pending until the block
+       has a layout. The wake sequence is a bench of its own rather than part of
+       ``select``, because only ``select`` runs over 30 samples and CI time is short.

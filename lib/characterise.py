@@ -480,9 +480,9 @@ def characterise_leakage(bench):
         sources = {"VDD": vdd, "VSS": 0.0} | {pin: vdd * state[pin] for pin in cell.inputs}
         lines += [f"v{port.lower()}_{number} {nodes[port]} 0 {volts:g}" for port, volts in sources.items()]
         if cell.storage:
-            # Both latches are bistable at DC, so each is steered by its storage net: A of the master holds Q
-            # while CLK is high and follows D while it is low, and T of the slave is the inverse of Q.
-            held = {"Q": state["Q"], "A": state["Q"] if state["CLK"] else state["D"], "T": 1 - state["Q"]}
+            # Both latches are bistable at DC, so each is steered by its storage net: A of the master is the
+            # inverse of Q while CLK is high and of D while it is low, and T of the slave equals Q.
+            held = {"Q": state["Q"], "A": 1 - (state["Q"] if state["CLK"] else state["D"]), "T": state["Q"]}
             lines += [f".nodeset v({nodes['Q']})={vdd * held['Q']:g} v(x{number}.a)={vdd * held['A']:g} v(x{number}.t)={vdd * held['T']:g}"]
         terms = " ".join(f"- {volts:g} * i(v{port.lower()}_{number})" for port, volts in sources.items() if volts)
         prints += [f"let leak{number} = 0 {terms}", f"let out{number} = v({nodes[cell.output]})", f"print leak{number} out{number}"]

@@ -68,7 +68,8 @@ proc lp::logic {cell function args} {
 }
 
 # Widest PMOS and NMOS (internal units) that the row holds. The flip-flop needs
-# two metal1 tracks between each diffusion and its rail for the clock phases and RN.
+# three metal1 tracks between the PMOS and the VDD rail for the clock phases and RN,
+# and one between the NMOS and the VSS rail for A.
 proc lp::logic_widest {function} {
     variable logic_row
     dict with logic_row {}
@@ -76,7 +77,7 @@ proc lp::logic_widest {function} {
     set most_n [expr {$n_top - [lindex $vss_tap 1] - 74}]
     if {$function eq "dffr"} {
         set most_p [expr {[lindex $vdd_rail 0] - 28 - 26 - 224 - $p_bottom}]
-        set most_n [expr {$n_top - ([lindex $vss_rail 1] + 28 + 26 + 135)}]
+        set most_n [expr {$n_top - ([lindex $vss_rail 1] + 28 + 26 + 55)}]
     }
     return [list $most_p $most_n]
 }
@@ -103,15 +104,16 @@ proc lp::logic_plan {function} {
         }
         dffr {
             set strips {
-                {p CB n CB} {p VDD n VSS} {p {C D} n {C D}} {p A n A} {p FA n FA} {p VDD n VSS}
-                {p B n -} {p {VDD B} n B} {p T n T} {p FB n FB} {p VDD n -} {p {FB VDD} n VSS}
-                {p Q n Q}
+                {p CB n CB} {p VDD n VSS} {p {C R} n {C R}} {p VDD n VSS} {p - n -} {p A n A}
+                {p - n -} {p VDD n VSS} {p - n B} {p {B VDD} n {VSS Y}} {p Y n -} {p VDD n VSS}
+                {p - n -} {p T n T} {p - n -} {p VDD n VSS} {p Q n Q}
             }
             set gates {
-                {net CLK at low} {net CB at above} {p C n CB at {p above n below}}
-                {p CB n C at {p above n below}} {net B at high} {net RN at above} {net A at low}
-                {p CB n C at {p above n below}} {p C n CB at {p above n below}} {net Q at high}
-                {net RN at above} {net T at low}
+                {net CLK at low} {net CB at above} {net RN at above} {net D at high}
+                {p C n CB at {p above n below}} {p CB n C at {p above n below}} {net B at high}
+                {net A at below} {net R at low} {net T at low} {net RN at above} {net A at below}
+                {p CB n C at {p above n below}} {p C n CB at {p above n below}} {net Y at high}
+                {net Y at high}
             }
         }
     }
@@ -384,70 +386,77 @@ proc lp::logic_wire_nor2 {} {
     lp::logic_track high [list $down $y] [list $y]
 }
 
-# Gate k of the flip-flop are, in order: CLK, CB, master (P C, N CB), master
-# feedback (P CB, N C), B, RN, A, slave (P CB, N C), slave feedback (P C, N CB), Q,
-# RN, T.
+# Gate k of the flip-flop are, in order: CLK, CB, RN, D, master (P C, N CB), master
+# keeper (P CB, N C), B, A, R, T, RN, A, slave (P CB, N C), slave keeper (P C, N CB),
+# Y, Y.
 proc lp::logic_wire_dffr {} {
     variable logic_frame
     set n_bottom [dict get $logic_frame n_bottom]
     set p_top [dict get $logic_frame p_top]
     set g {}
-    for {set k 0} {$k < 12} {incr k} {
+    for {set k 0} {$k < 16} {incr k} {
         lappend g [lp::logic_gate $k]
     }
 
     # PINS
     set clk [lindex $g 0]
-    set d [lp::logic_strip 2 p 1]
-    set rn [lindex $g 5]
-    set q [lp::logic_strip 12 p]
+    set rn [lindex $g 2]
+    set d [lindex $g 3]
+    set q [lp::logic_strip 16 p]
     foreach net {CLK D RN Q} x [list $clk $d $rn $q] {
         lp::logic_pin $net $x
     }
     lp::logic_track low [list $clk] [list $clk]
-    lp::logic_track low [list $d] [list $d]
+    lp::logic_track high [list $d] [list $d]
+    lp::logic_track low [list $q] [list $q]
 
     # CLOCK PHASES
-    # CB and C each run on one track above the PMOS and one below the NMOS, taken
-    # from their inverter strips, since every split gate needs both phases.
+    # CB and C run on the two tracks above the PMOS. The NMOS halves of the split gates
+    # take their phase from a local interconnect drop over the uncontacted strip beside
+    # them, which leaves the room below the NMOS to A.
     set cb [lp::logic_strip 0 p]
-    lp::logic_li $cb [lp::logic_y below] [lp::logic_y above]
-    lp::logic_track above [list $cb [lindex $g 1] [lindex $g 3] [lindex $g 7]]
-    lp::logic_track below [list $cb [lindex $g 2] [lindex $g 8]]
     set c [lp::logic_strip 2 p 0]
-    lp::logic_li $c [lp::logic_y below2] [lp::logic_y above2]
-    foreach k {2 8} {
+    lp::logic_li $cb $p_top [lp::logic_y above]
+    lp::logic_li $c $p_top [lp::logic_y above2]
+    set below [lp::logic_y below]
+    set drops {}
+    foreach {k strip row} {4 4 above 5 6 above2 12 12 above2 13 14 above} {
+        set drop [expr {([lindex $g [expr {$strip - 1}]] + [lindex $g $strip]) / 2}]
+        set gate [lindex $g $k]
+        lp::logic_li $drop $below [lp::logic_y $row]
+        lp::paint_box locali [expr {min($drop, $gate) - 17}] [expr {$below - 17}] \
+            [expr {max($drop, $gate) + 17}] [expr {$below + 17}]
+        dict set drops $k $drop
+    }
+    foreach k {4 13} {
         lp::logic_li [lindex $g $k] [lp::logic_y above] [lp::logic_y above2]
     }
-    foreach k {3 7} {
-        lp::logic_li [lindex $g $k] [lp::logic_y below] [lp::logic_y below2]
-    }
-    lp::logic_track above2 [list $c [lindex $g 2] [lindex $g 8]]
-    lp::logic_track below2 [list $c [lindex $g 3] [lindex $g 7]]
+    lp::logic_track above [list $cb [lindex $g 1] [dict get $drops 4] [lindex $g 5] [lindex $g 12] \
+        [dict get $drops 13]]
+    lp::logic_track above2 [list $c [lindex $g 4] [dict get $drops 5] [dict get $drops 12] [lindex $g 13]]
 
     # MASTER
-    lp::logic_track low [list [lp::logic_strip 3 p] [lindex $g 6]]
-    set b_n [lp::logic_strip 7 n]
-    set b_p [lp::logic_strip 7 p 1]
-    set high [lp::logic_y high]
-    lp::logic_li [lp::logic_strip 6 p] $high $p_top
-    lp::logic_li $b_n $n_bottom $high
-    lp::logic_li $b_p $high $p_top
-    lp::paint_box locali $b_n [expr {$high - 17}] $b_p [expr {$high + 17}]
-    lp::logic_track high [list [lindex $g 4] [lp::logic_strip 6 p] $b_p]
+    set a [lp::logic_strip 5 n]
+    lp::logic_li $a $n_bottom $below
+    lp::logic_track below [list $a [lindex $g 7] [lindex $g 11]]
+    set b_n [lp::logic_strip 8 n]
+    set b_p [lp::logic_strip 9 p 0]
+    lp::logic_li $b_n $n_bottom [lp::logic_y high]
+    lp::logic_li $b_p [lp::logic_y high] $p_top
+    lp::logic_track high [list [lindex $g 6] $b_n $b_p]
 
     # SLAVE
-    lp::logic_track low [list [lp::logic_strip 8 p] [lindex $g 11]]
-    set fb [lp::logic_strip 9 p]
-    set fb_p [lp::logic_strip 11 p 0]
-    lp::logic_li $fb $p_top [lp::logic_y above]
-    lp::logic_li $fb_p $p_top [lp::logic_y above]
-    lp::logic_track above [list $fb $fb_p]
-    lp::logic_track high [list [lindex $g 9] $q] [list $q]
+    lp::logic_track low [list [lindex $g 9] [lp::logic_strip 13 p]]
+    set y_n [lp::logic_strip 9 n 1]
+    set y_p [lp::logic_strip 10 p]
+    lp::logic_li $y_n $n_bottom [lp::logic_y high]
+    lp::logic_li $y_p [lp::logic_y high] $p_top
+    lp::logic_track high [list $y_n $y_p [lindex $g 14] [lindex $g 15]]
 
     # RESET
-    foreach k {5 10} {
+    foreach k {2 10} {
         lp::logic_li [lindex $g $k] [lp::logic_y above] [lp::logic_y above3]
     }
     lp::logic_track above3 [list $rn [lindex $g 10]] [list $rn]
+    lp::logic_track low [list [lp::logic_strip 2 p 1] [lindex $g 8]]
 }

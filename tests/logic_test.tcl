@@ -86,12 +86,12 @@ test logic-dffr-p-max {a 1.88 um flip-flop PMOS} -body {
 } -result 1.88
 
 test logic-dffr-n-over {a flip-flop NMOS just wider than its tracks allow} -body {
-    logic dffr -n 0.82
-} -returnCodes error -match glob -result {parameter n: wider than 0.815 um*}
+    logic dffr -n 1.22
+} -returnCodes error -match glob -result {parameter n: wider than 1.215 um*}
 
-test logic-dffr-n-max {a 0.815 um flip-flop NMOS} -body {
-    dict get [logic dffr -n 0.815] n
-} -result 0.815
+test logic-dffr-n-max {a 1.215 um flip-flop NMOS} -body {
+    dict get [logic dffr -n 1.215] n
+} -result 1.215
 
 # GARBLED AND UNKNOWN
 test logic-w-text {a width that is not a number} -body {

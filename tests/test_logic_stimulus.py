@@ -15,11 +15,11 @@ class LogicStimulusTest(unittest.TestCase):
     def test_each_change_gets_an_edge(self):
         rows = logic_stimulus.read([HEADER, "0.000 0 0 0 0 0 0 0 0 0\n", "500.000 0 0 0 1 0 0 0 0 0\n",
                                     "1000.000 1 0 1 0 0 0 1 0 0\n"])
-        self.assertEqual(logic_stimulus.waveform(rows, "clk"), "0 0 5e-07 0 5.02e-07 1 1e-06 1 1.002e-06 0")
+        self.assertEqual(logic_stimulus.waveform(rows, "clk"), "0 0 5e-07 0 5.002e-07 1 1e-06 1 1.0002e-06 0")
         self.assertEqual(logic_stimulus.waveform(rows, "mode1"), "0 0")
         text = logic_stimulus.write(rows)
         self.assertIn("Edrive_mode0 mode0 0 bit_mode0 0 {vdd}", text)
-        self.assertIn("Vexpect_en_pos expect_en_pos 0 pwl(0 0 1e-06 0 1.002e-06 1)", text)
+        self.assertIn("Vexpect_en_pos expect_en_pos 0 pwl(0 0 1e-06 0 1.0002e-06 1)", text)
 
     def test_columns_follow_the_header(self):
         rows = logic_stimulus.read(["# ns pd en_neg en_pos bias_ok rst_n clk mode0 mode1 cmp\n",
@@ -45,7 +45,7 @@ class LogicStimulusTest(unittest.TestCase):
 
     def test_change_within_an_edge_fails(self):
         rows = logic_stimulus.read([HEADER, "0 0 0 0 0 0 0 0 0 0\n", "100 1 0 0 0 0 0 0 0 0\n",
-                                    "101 0 0 0 0 0 0 0 0 0\n"])
+                                    "100.1 0 0 0 0 0 0 0 0 0\n"])
         with self.assertRaisesRegex(logic_stimulus.VectorError, "cmp changes again"):
             logic_stimulus.waveform(rows, "cmp")
 

@@ -1,0 +1,106 @@
+select: path selection in auto mode, with disturbances
+* CLK runs at 1 MHz. V_cell = VCM - VIN is held at +/-30 mV and +/-100 mV, swept through
+* zero, and disturbed by pulses of 60 mV toward and past VCM that last 1.5 CLK periods.
+* POL and the path enables are sampled 100 ns before each rising CLK edge. A sample
+* counts as wrong where it names the path opposite to the held V_cell, in the judged
+* windows, which begin 10 us after |V_cell| last reached 30 mV from the other side.
+*
+*   0 - 16 us    V_cell +100 mV                    judged from 12 us
+*  16 - 30 us    +30 mV, two pulses                judged
+*  30 - 36 us    swept to -30 mV
+*  36 - 52 us    -30 mV, two pulses                judged from 46 us
+*  52 - 60 us    -100 mV, one pulse                judged
+*
+* CLK has 0.2 ns edges, typed out as PWL corners. With 2 ns edges ngspice's default step
+* control let flip-flops of some mismatch samples lose their state in one step on a clock
+* edge, and a pulse source let the simulator step over an edge now and then.
+.include $ROOT/tests/cases/glucose_cell.spice
+
+* SUPPLIES AND CELL
+Vdd vdd 0 {vdd}
+Vcm cm 0 {vdd / 2}
+Vwe cm we 0
+Xcell ce re we glucose_cell
+Vam iout rm 0
+
+* VIN
+Vheld held cm pwl(0 -0.1 16u -0.1 16.002u -0.03 30u -0.03 36u 0.03 52u 0.03 52.002u 0.1 60u 0.1)
+Vdisturb vin held pwl(0 0
++ 19u 0 19.002u 0.06 20.5u 0.06 20.502u 0 24.3u 0 24.302u 0.06 25.8u 0.06 25.802u 0
++ 46.8u 0 46.802u -0.06 48.3u -0.06 48.302u 0 50.2u 0 50.202u -0.06 51.7u -0.06 51.702u 0
++ 54.2u 0 54.202u -0.06 55.7u -0.06 55.702u 0)
+
+* CONTROL
+* Typed out by python3 benches/clock.py 1e-6 59.
+Vclk clk 0 pwl(0 0 5e-07 0 5.002e-07 {vdd} 1e-06 {vdd} 1.0002e-06 0 1.5e-06 0 1.5002e-06 {vdd} 2e-06 {vdd}
++ 2.0002e-06 0 2.5e-06 0 2.5002e-06 {vdd} 3e-06 {vdd} 3.0002e-06 0 3.5e-06 0 3.5002e-06 {vdd} 4e-06 {vdd}
++ 4.0002e-06 0 4.5e-06 0 4.5002e-06 {vdd} 5e-06 {vdd} 5.0002e-06 0 5.5e-06 0 5.5002e-06 {vdd} 6e-06 {vdd}
++ 6.0002e-06 0 6.5e-06 0 6.5002e-06 {vdd} 7e-06 {vdd} 7.0002e-06 0 7.5e-06 0 7.5002e-06 {vdd} 8e-06 {vdd}
++ 8.0002e-06 0 8.5e-06 0 8.5002e-06 {vdd} 9e-06 {vdd} 9.0002e-06 0 9.5e-06 0 9.5002e-06 {vdd} 1e-05 {vdd}
++ 1.00002e-05 0 1.05e-05 0 1.05002e-05 {vdd} 1.1e-05 {vdd} 1.10002e-05 0 1.15e-05 0 1.15002e-05 {vdd} 1.2e-05 {vdd}
++ 1.20002e-05 0 1.25e-05 0 1.25002e-05 {vdd} 1.3e-05 {vdd} 1.30002e-05 0 1.35e-05 0 1.35002e-05 {vdd} 1.4e-05 {vdd}
++ 1.40002e-05 0 1.45e-05 0 1.45002e-05 {vdd} 1.5e-05 {vdd} 1.50002e-05 0 1.55e-05 0 1.55002e-05 {vdd} 1.6e-05 {vdd}
++ 1.60002e-05 0 1.65e-05 0 1.65002e-05 {vdd} 1.7e-05 {vdd} 1.70002e-05 0 1.75e-05 0 1.75002e-05 {vdd} 1.8e-05 {vdd}
++ 1.80002e-05 0 1.85e-05 0 1.85002e-05 {vdd} 1.9e-05 {vdd} 1.90002e-05 0 1.95e-05 0 1.95002e-05 {vdd} 2e-05 {vdd}
++ 2.00002e-05 0 2.05e-05 0 2.05002e-05 {vdd} 2.1e-05 {vdd} 2.10002e-05 0 2.15e-05 0 2.15002e-05 {vdd} 2.2e-05 {vdd}
++ 2.20002e-05 0 2.25e-05 0 2.25002e-05 {vdd} 2.3e-05 {vdd} 2.30002e-05 0 2.35e-05 0 2.35002e-05 {vdd} 2.4e-05 {vdd}
++ 2.40002e-05 0 2.45e-05 0 2.45002e-05 {vdd} 2.5e-05 {vdd} 2.50002e-05 0 2.55e-05 0 2.55002e-05 {vdd} 2.6e-05 {vdd}
++ 2.60002e-05 0 2.65e-05 0 2.65002e-05 {vdd} 2.7e-05 {vdd} 2.70002e-05 0 2.75e-05 0 2.75002e-05 {vdd} 2.8e-05 {vdd}
++ 2.80002e-05 0 2.85e-05 0 2.85002e-05 {vdd} 2.9e-05 {vdd} 2.90002e-05 0 2.95e-05 0 2.95002e-05 {vdd} 3e-05 {vdd}
++ 3.00002e-05 0 3.05e-05 0 3.05002e-05 {vdd} 3.1e-05 {vdd} 3.10002e-05 0 3.15e-05 0 3.15002e-05 {vdd} 3.2e-05 {vdd}
++ 3.20002e-05 0 3.25e-05 0 3.25002e-05 {vdd} 3.3e-05 {vdd} 3.30002e-05 0 3.35e-05 0 3.35002e-05 {vdd} 3.4e-05 {vdd}
++ 3.40002e-05 0 3.45e-05 0 3.45002e-05 {vdd} 3.5e-05 {vdd} 3.50002e-05 0 3.55e-05 0 3.55002e-05 {vdd} 3.6e-05 {vdd}
++ 3.60002e-05 0 3.65e-05 0 3.65002e-05 {vdd} 3.7e-05 {vdd} 3.70002e-05 0 3.75e-05 0 3.75002e-05 {vdd} 3.8e-05 {vdd}
++ 3.80002e-05 0 3.85e-05 0 3.85002e-05 {vdd} 3.9e-05 {vdd} 3.90002e-05 0 3.95e-05 0 3.95002e-05 {vdd} 4e-05 {vdd}
++ 4.00002e-05 0 4.05e-05 0 4.05002e-05 {vdd} 4.1e-05 {vdd} 4.10002e-05 0 4.15e-05 0 4.15002e-05 {vdd} 4.2e-05 {vdd}
++ 4.20002e-05 0 4.25e-05 0 4.25002e-05 {vdd} 4.3e-05 {vdd} 4.30002e-05 0 4.35e-05 0 4.35002e-05 {vdd} 4.4e-05 {vdd}
++ 4.40002e-05 0 4.45e-05 0 4.45002e-05 {vdd} 4.5e-05 {vdd} 4.50002e-05 0 4.55e-05 0 4.55002e-05 {vdd} 4.6e-05 {vdd}
++ 4.60002e-05 0 4.65e-05 0 4.65002e-05 {vdd} 4.7e-05 {vdd} 4.70002e-05 0 4.75e-05 0 4.75002e-05 {vdd} 4.8e-05 {vdd}
++ 4.80002e-05 0 4.85e-05 0 4.85002e-05 {vdd} 4.9e-05 {vdd} 4.90002e-05 0 4.95e-05 0 4.95002e-05 {vdd} 5e-05 {vdd}
++ 5.00002e-05 0 5.05e-05 0 5.05002e-05 {vdd} 5.1e-05 {vdd} 5.10002e-05 0 5.15e-05 0 5.15002e-05 {vdd} 5.2e-05 {vdd}
++ 5.20002e-05 0 5.25e-05 0 5.25002e-05 {vdd} 5.3e-05 {vdd} 5.30002e-05 0 5.35e-05 0 5.35002e-05 {vdd} 5.4e-05 {vdd}
++ 5.40002e-05 0 5.45e-05 0 5.45002e-05 {vdd} 5.5e-05 {vdd} 5.50002e-05 0 5.55e-05 0 5.55002e-05 {vdd} 5.6e-05 {vdd}
++ 5.60002e-05 0 5.65e-05 0 5.65002e-05 {vdd} 5.7e-05 {vdd} 5.70002e-05 0 5.75e-05 0 5.75002e-05 {vdd} 5.8e-05 {vdd}
++ 5.80002e-05 0 5.85e-05 0 5.85002e-05 {vdd} 5.9e-05 {vdd} 5.90002e-05 0)
+Vrstn rstn 0 pwl(0 0 2u 0 2.002u {vdd})
+Vmode1 mode1 0 0
+Vmode0 mode0 0 0
+
+Xdut vdd 0 vin cm re ce iout rm pol mode1 mode0 clk rstn potentiostat
+
+* JUDGED WINDOWS
+* positive: 1 where the held V_cell is positive. chosen: the judged windows.
+Vpositive positive 0 pwl(0 1 33u 1 33.002u 0)
+Vchosen chosen 0 pwl(0 0 12u 0 12.002u 1 30u 1 30.002u 0 46u 0 46.002u 1)
+
+.tran 1u 59.4u 0.4u
+
+.control
+run
+linearize v(vdd) v(pol) v(xdut.enn) v(xdut.ready) v(xdut.cmp) v(positive) v(chosen)
+let half = v(vdd) / 2
+let pos_on = v(pol) gt half
+let neg_on = v(xdut.enn) gt half
+let ready = v(xdut.ready) gt half
+let positive = v(positive) gt 0.5
+let chosen = v(chosen) gt 0.5
+
+* SELECTION
+let named_wrong = (pos_on ne positive) + (neg_on eq positive)
+let wrong_each = chosen * (named_wrong gt 0)
+let wrong = mean(wrong_each) * length(wrong_each)
+let judged = mean(chosen) * length(chosen)
+
+* CAUSES
+* Judged samples where the comparator names the wrong side, where READY is low, and
+* where neither path is enabled.
+let cmp_each = chosen * ((v(xdut.cmp) gt half) ne positive)
+let cmp_wrong = mean(cmp_each) * length(cmp_each)
+let unready_each = chosen * (1 - ready)
+let unready = mean(unready_each) * length(unready_each)
+let idle_each = chosen * (1 - pos_on) * (1 - neg_on)
+let idle = mean(idle_each) * length(idle_each)
+
+print judged wrong cmp_wrong unready idle
+.endc
+.end

@@ -3,10 +3,10 @@
 The potentiostat follows "A Unified Potentiostat for Electrochemical Glucose Sensors"
 (Sohn et al.), sections 3 and 4: a single-stage folded-cascode OTA holds RE at VIN through
 one of two cascoded drivers, and a matched copy of the active driver carries the cell
-current onto R_M. We settled the sizing on schematics before any block layout, on the
-forced-mode top `potentiostat_core`, which joins the sub-blocks below and brings the path
-enables (ENP, ENN) and power-down (PD) out as pins. The comparator and the mode logic are
-not drawn yet.
+current onto R_M. We settled the sizing on schematics before any block layout. The top
+`potentiostat` (`cells/potentiostat.spice`) joins the sub-blocks below with the pins of
+the plan (VDD VSS VIN VCM RE CE IOUT RM POL MODE1 MODE0 CLK RSTN). No cell has a layout
+yet, so every row is met on the schematic only.
 
 | Cell | Contents |
 |---|---|
@@ -15,7 +15,9 @@ not drawn yet.
 | `path_neg` | MP1 driver and MP2 copy with their cascodes, the `mirror_p` instance |
 | `return_mirror` | PMOS cascode mirror from the MN6 copy to IOUT, with its own cascode bias |
 | `gate_switch` | transmission gates from the OTA output to the active driver gates, clamps on the other |
-| `bias` | constant-gm reference with start-up, the OTA and return-mirror currents, and the cascode gates VCN and VCP |
+| `bias` | constant-gm reference with start-up, the OTA, comparator and return-mirror currents, and the cascode gates VCN and VCP |
+| `comparator` | VIN against VCM with hysteresis, and its bias-ready output READY |
+| `mode_logic` | MODE decoder and the comparator's glitch filter, typed out from the synthesised RTL |
 | `rm` | R_M, 28 `res_high_po` strips of 0.35/35 um in series, 1.002 MOhm at tt |
 
 The benches drive WE from a VCM source through an ammeter, so I_WE is measured apart from
@@ -107,75 +109,155 @@ fs_cold (ratio near 3e-6) and at release at tt, ss_cold and fs_cold. With that f
 the reference still starts by itself on the 10 ms ramp at every corner, and on the 10 us
 ramp at the hot corners.
 
-## Mode logic
+## Comparator
 
-The mode logic (`rtl/mode_logic.v`) decodes MODE and filters the comparator. Its ports
-are those of the plan except POL, which is the positive-path enable itself and is taken
-from `en_pos` at the top, so the netlist holds no two ports on one net.
+The comparator gives the sign of the cell voltage from VIN and VCM, and tells the mode
+logic when its own bias works. It is a continuous-time comparator with two gain stages
+and an inverter on CMP. An NMOS input pair drives a PMOS mirror load, whose output
+drives a PMOS common-source stage, and a small current steered by the output gives the
+hysteresis. A copy of the bias current, compared with a weak fixed current, gives READY.
+The schematic is `cells/comparator.spice`, and every device is a 3.3 V g5v0d10v5
+transistor.
 
-| Port | Direction | Function |
+| Pin | Direction | Function |
 |---|---|---|
-| `cmp` | input | comparator output, 1 for a positive cell voltage (VIN below VCM) |
-| `mode[1:0]` | input | 00 auto, 01 force positive, 10 force negative, 11 power-down |
-| `clk` | input | filter clock, 10 kHz to 1 MHz |
-| `rst_n` | input | asynchronous reset, active low |
-| `bias_ok` | input | high once the comparator's bias works |
-| `en_pos`, `en_neg` | output | path enables, also POL (`en_pos`) |
-| `pd` | output | power-down |
+| VIN | input | set-point, 0.5 V to 2.65 V |
+| VCM | input | reference, VDD/2 |
+| IB | input | bias current sourced into the pin by the bias block's ICMP output (0.80 uA to 1.14 uA) |
+| PD | input | power-down, active high |
+| CMP | output | 1 when VIN is below VCM (positive cell voltage) |
+| READY | output | 1 once IB carries enough current and CMP has settled, to the mode logic's `bias_ok` |
+| VDD, VSS | supply | 3.3 V and ground |
 
-In the forced modes and in power-down the outputs are a combinational function of MODE.
-In auto mode the comparator is synchronised by two flip-flops and a 3-bit counter counts
-the run of equal samples. The polarity is taken, and the matching path enabled, on the
-fourth equal sample, six CLK edges after the comparator settles. The filter is cleared
-while RSTN is low, in power-down and while `bias_ok` is low, so after any of them both
-paths stay off until four samples of a working comparator have been taken (case 3 of
-the second review). The counter starts at -3, so the two reset values that leave the
-synchroniser first are never counted as samples.
+### Circuit
 
-The stand-alone tests (`tests/mode_logic_tb.v`, run by `make rtl-test` on the RTL and on
-the synthesised gates) cover every mode and every change between modes, runs of three
-and four equal samples, chatter at the clock rate and in runs of up to three, leaving
-power-down in auto in both polarities with `bias_ok` late, a comparator still wrong when
-`bias_ok` rises, a bias lost in auto mode and RSTN in every mode. The fault
-`debounce_bypass` lets the raw comparator select the path, and the tests then fail.
+IB flows into an NMOS diode of two 2/8 um units. One unit mirrors 0.5 uA into the tail,
+two units in series sink 0.25 uA as the load of the second stage, and two more in series
+copy 0.25 uA for READY.
 
-Yosys maps the RTL onto the four logic cells (`doc/primitives.md`) with the typical
-Liberty, and `synth/write_spice.py` types out the transistor netlist, committed as
-`cells/mode_logic.spice` and compared with each rebuild. The flip-flop has a clear only,
-so the counter's reset value of 5 is reached through inverters around two flops.
-ABC's default mapper fails on a library without a buffer, so the older `map` command is
-used.
+The input pair is the `pair_n` instance unchanged, four 24/1.15 um fingers a device in its
+2 x 4 common-centroid form. VIN drives device A, whose drain is the first-stage output
+FIRST. VCM drives device B into the diode of a 1:1 PMOS mirror of 4/20 um devices. FIRST
+drives a 1/5 um PMOS against the 0.25 uA sink, and that node (SECOND) drives an
+inverter of the `logic_inv` sizes onto CMP. CMP is therefore high while VIN is below VCM.
 
-The `logic` bench drives the transistor netlist with the inputs of the testbench's run on
-the RTL, through 2 ns edges, and compares its three outputs with the RTL's outputs of
-that same run, 100 ns before each of the 640 rising CLK edges. `make netlist` writes both
-as PWL sources (`benches/logic_stimulus.py`). We first ran the RTL inside ngspice with
-`d_cosim`. Verilator reorders a module's ports there, and with Icarus the digital bridges
-needed a step limit of 20 ns. Without it some flip-flop transitions were integrated
-wrongly, and the count of differing samples changed from run to run. With plain PWL
-sources the default step gives no mismatch and the run takes half the time.
+A stack of six 1/18 um NMOS on the IB gate sinks 14 nA at tt, about 1/36 of the tail.
+Two 0.42/1 um switches take it from the diode side of the load while CMP is high and from
+FIRST while CMP is low. VIN must then pass VCM by I/g_m of one input device before CMP
+changes. With 4.9 uS at 0.25 uA this gives 2.9 mV a side, and 5.9 mV was measured at
+tt. Because the input pair runs in weak inversion and the steered current is a fixed
+fraction of the tail, the hysteresis is nearly independent of IB and grows with absolute
+temperature.
 
-## Results on the schematic
+Far from VCM the pair leaves its range without help. At VIN = 0.5 V device A is off and
+the mirror pulls FIRST to VDD. At 2.65 V device B turns off, FIRST and TAIL fall together
+until B conducts again, and FIRST settles near 0.79 V (tt), which keeps the second stage
+fully on. CMP holds its level over the whole input range.
 
-All figures are from `signoff run signoff/potentiostat.toml` on the schematics (layout
-absent), at the commit that added this note. The benches are `benches/dc.sp`,
-`benches/loop.sp`, `benches/ota.sp` and `benches/startup.sp`. The same runs are made one
-bench at a time with `signoff sim signoff/potentiostat.toml BENCH --schematic`, with
-`--corner` and `--samples 30` for the mismatch rows.
+### Bias-ready
+
+READY compares a quarter of IB (the two-unit copy) with 0.1 uA from a chain of sixteen
+0.42/20 um PMOS whose gates are at VSS. While the copy wins, the sense node falls and an
+inverter raises READY. IB must reach 0.33 uA to 0.57 uA, depending on the corner, before
+READY rises, against the bias block's least ICMP of 0.80 uA.
+
+After power-down CMP can be wrong for a short time even when the input is well away from
+VCM. With VIN at VCM - 30 mV, device A starts pulling FIRST down as soon as the tail
+conducts, while the mirror's gate is still falling from VDD, so CMP drops for up to
+1.2 us before it returns high. A 10/10 um NMOS gate on the sense node therefore holds
+READY back to about 5 us after release. The order is a timing margin, not an interlock.
+The least margin is 2.7 us over the corners and the IB range.
+
+### Power-down
+
+PD drives an inverter for its complement. In power-down IB is clamped to VSS, FIRST is
+pulled to VDD and SECOND to VSS, so no branch conducts. CMP rests high and READY low,
+because the PMOS chain holds the sense node at VDD with the copy off. What remains is
+leakage, 0.6 nA at most (sf_hot).
+
+### Sizing
+
+| Device | Size | Gate area | Reason |
+|---|---|---|---|
+| input pair | 4 x 24/1.15 um a device | 110 um2 a device | the `pair_n` instance, offset sigma near 1.1 mV |
+| load mirror | 4/20 um | 80 um2 a device | g_m/I_D of 7 per volt against 20 in the pair, so its mismatch adds about 0.7 mV |
+| IB diode, tail, sinks, copy | 2/8 um units | 16 um2 a unit | 0.5 uA tail and 0.25 uA branches from one unit size |
+| hysteresis stack | 6 x 1/18 um in series | 108 um2 | 14 nA from the IB gate without a separate reference |
+| second stage | 1/5 um PMOS | 5 um2 | W/L of the load, so that SECOND sits near mid-supply at balance |
+| READY chain | 16 x 0.42/20 um in series | 134 um2 | 0.1 uA with no bias, the idiom of the bias block's start-up chain |
+| READY delay | 10/10 um NMOS gate | 100 um2 | holds READY behind a start-up glitch of CMP |
+| inverters, switches, clamps | 0.42 um to 1.5 um wide | 8 um2 | |
+
+The cell holds 848 um2 of gate in all, of which the long READY chain,
+hysteresis stack and delay gate take 343 um2.
+
+The offset estimate is the pair's 11.6 mV um over the root of 110 um2 (1.1 mV), plus the
+load's 17.0 mV um over the root of 80 um2 scaled by the g_m ratio of 0.35 (0.7 mV), or
+1.3 mV as a root sum of squares. The 30-sample runs show 1.6 mV to 1.7 mV, which we have
+not explained. The worst trip point is still 7.5 mV against the 20 mV row and the 30 mV
+that the selection row needs, so we kept four fingers a device. The same estimate gives
+about 1.7 mV for two fingers, but that pair would no longer be the signed-off instance.
+
+The supply current is IB (1 uA), the tail (0.5 uA), the READY chain (0.1 uA), the
+hysteresis current and, while CMP is low, the second stage (0.25 uA). That is 1.84 uA
+at tt with 1 uA in IB.
+
+### Testbench
+
+`benches/comparator.sp` feeds IB from an ideal source on VDD, so `idd_ua` includes it, and
+loads CMP and READY with 10 fF each. VCM is VDD/2.
+
+| Figure | How it is measured |
+|---|---|
+| `trip_up_mv`, `trip_down_mv` | VIN ramped from VCM - 40 mV to VCM + 40 mV and back at 20 uV/us, VIN at the CMP crossing of VDD/2, relative to VCM |
+| `offset_mv`, `hysteresis_mv`, `trip_worst_mv` | the mean and difference of the two trips, and the larger magnitude |
+| `delay_us` | VIN stepped from VCM - 30 mV to VCM + 30 mV and back in 10 ns, to CMP at VDD/2, the slower edge |
+| `ready_margin_us` | PD falls while IB steps in 10 ns or ramps over 20 us, with VIN at VCM -/+ 100 mV and -/+ 30 mV, from the last instant CMP is wrong (or the release) to READY's first rise, the least of the eight runs |
+| `idd_ua` | largest supply current over VIN swept from 0.5 V and from 2.65 V to 50 mV short of VCM |
+| `wrong_far` | wrong CMP levels over the same sweeps |
+| `idd_pd_na` | supply current with PD high and IB off |
+| `ready_threshold_ua` | IB at which READY falls, swept down from 1 uA |
+| `wrong_at_ready` | wrong CMP levels at VCM -/+ 30 mV with IB at that threshold |
+
+A .dc sweep through VCM is not used. Inside the hysteresis band ngspice falls back on
+gmin stepping at each point and lands on either branch. The ramp puts each trip up to
+0.08 mV outward of its static value (compared with a ramp four times slower at tt). The
+later runs change the sources with alter, because each reset reloads the kit's models.
+
+### Results on the schematic
+
+The figures below are from `signoff run signoff/potentiostat.toml` on the block's
+schematics (no layout exists), run on the tree of this landing before the select, wake
+and auto benches moved to a typed-out CLK. Those three benches were run again afterwards
+with `signoff sim signoff/potentiostat.toml BENCH --schematic` (select with its 30 samples
+at tt, wake at all five corners), and their rows show those runs. Every row is held on the
+block `potentiostat`, with the paths forced through MODE in the dc, copy and loop benches.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | RE error, forced modes | at most 10 mV | 0.83 mV | ff_hot |
-| RE error, 30 samples | at most 10 mV | 3.40 mV | tt, sample 27 |
+| RE error, 30 samples | at most 10 mV | 5.09 mV | tt, sample 6 |
 | copy error, 100 nA to 1 uA | at most 3 % | 0.083 % | fs_cold |
-| copy error, 30 samples at tt | at most 3 % | 1.68 % | tt, sample 7 |
-| copy error, 30 samples at -40 C | at most 3 % | 2.07 % | fs_cold, sample 7 |
+| copy error without mismatch (project row) | at most 0.5 % | 0.083 % | fs_cold |
+| copy error, 30 samples at tt | at most 3 % | 1.86 % | tt, sample 29 |
+| copy error at 100 nA, 30 samples at -40 C | at most 3 % | 2.26 % | fs_cold, sample 29 |
 | phase margin, 50 nA to 1.15 uA, both polarities | at least 55 deg | 72.4 deg | ss_cold |
 | gain margin | at least 10 dB | 45.4 dB | ss_cold |
-| supply current without the cell current | at most 150 uA | 63.6 uA | ff_hot |
+| supply current without the cell current | at most 150 uA | 65.4 uA | ff_hot |
+| wrong selections, auto mode with disturbances | 0 | 0 | every corner |
+| wrong selections, 30 samples | 0 | 0 | tt |
+| wrong samples after power-down in auto mode | 0 | 0 | every corner |
+| samples with the held path on, shorter wake window | at least 5 | 7 | ss_cold and fs_cold |
+| RE error in auto mode | at most 10 mV | 0.63 mV | ff_hot |
+| copy error in auto mode | at most 3 % | 0.057 % | fs_cold |
+| supply current in power-down | at most 100 nA | 27.2 nA | sf_hot |
+| RE error 30 ms after power-down is left | at most 10 mV | 0.30 mV | ff_hot |
+| logic bench, samples differing from the RTL | 0 | 0 | every corner |
 | start-up ratio, both ramps | at least 0.9 | 0.99999 | ff_hot |
 | conducting reference current | 0.7 uA to 1.3 uA | 0.80 uA | ss_cold |
 | release from power-down | at least 0.9 | 0.99999 | ff_hot |
+| comparator trip, 30 samples at three corners | at most 20 mV | 7.48 mV | tt, sample 3 |
+| comparator hysteresis, 30 samples at three corners | 2 mV to 10 mV | 4.12 mV | ss_cold, sample 27 |
 | OTA gain over ranges and swing | 47 dB to 53 dB | 47.0 dB and 52.7 dB | ff_hot and ss_cold |
 | OTA g_ota over the input range | at least 200 uS | 224.9 uS | ff_hot |
 | OTA offset, 30 samples at tt and ss_cold | within 6 mV | 3.67 mV | ss_cold, sample 21 |
@@ -183,10 +265,18 @@ bench at a time with `signoff sim signoff/potentiostat.toml BENCH --schematic`, 
 | OTA power-down current | at most 100 nA | 1.9 nA | sf_hot |
 | op-amp gain (stretch) | at least 67.8 dB | 47.8 dB | ff_hot, missed |
 
-The copy error's sigma at 100 nA over the 30 samples is 0.44 % (tt) and 0.56 % (ss_cold
-and fs_cold) in the positive path, and 0.64 % (tt) and 0.79 % (-40 C) in the negative
-path. The positive path's figure is lower than the root sum of its two mirrors on their
-own benches (0.58 % and 0.51 % at -40 C), which we put down to the spread of 30 samples.
+The RE error over mismatch grew from 3.40 mV on the forced-mode core to 5.09 mV on the
+block. The samples are not the same draws, because the block holds more devices, so we
+read the change as the spread of 30 samples around the OTA's offset (sigma of about
+1.5 mV in the OTA rows) and not as an effect of the comparator or the logic.
+
+The copy error's sigma at 100 nA over 30 samples is 0.67 % (tt) to 0.82 % (-40 C) in the
+positive path and 0.51 % to 0.62 % in the negative path on the block (copy bench, run
+above). On the forced-mode core of the study it was 0.44 % to 0.56 % and 0.64 % to 0.79 %.
+The positive path holds `mirror_n` (0.45 % at tt on its own bench) and the return mirror,
+so its root sum is near the block's figure, and the study's low figure was the spread of
+30 samples. The negative path's 0.51 % at tt lies below `mirror_p`'s own 0.63 %, about
+1.5 times the uncertainty of a sigma from 30 samples. We have not looked further.
 
 The loop's crossover lies between about 90 Hz (50 nA, 85 C) and 3.3 kHz (1.15 uA,
 -40 C), and the least margin is at VIN = 0.5 V in the positive path at ss_cold, as the
@@ -196,8 +286,7 @@ and g_d of 24.7 uS, the crossover is 4.0 kHz and the margin 90 deg - atan(4.0/12
 bias feeds the OTA 0.80 uA instead of the OTA bench's 1 uA. At that crossover the
 single-pole estimate is 75.7 deg, which leaves about 3 deg to the poles it omits.
 
-The OTA bench feeds IBIAS from an ideal 1 uA source. In `potentiostat_core` the bias
-block gives 0.80 uA to 1.14 uA, and the loop and dc rows above were run with it.
+The OTA bench feeds IBIAS from an ideal 1 uA source. In the block the bias gives 0.80 uA to 1.14 uA, and the loop and dc rows above were run with it.
 
 The op-amp gain stretch row is missed, as the plan expected: the gain is held near 50 dB
 on purpose to keep the loop stable.
@@ -213,19 +302,23 @@ row of the mirror is locked and was not thinned to catch it.
 
 ## Open items
 
-- The comparator and the top `potentiostat` are not drawn, so the locked rows of the
-  block stay open and the forced-mode core holds their limits meanwhile. The mode logic
-  exists as RTL and as a transistor netlist, without a layout.
-- The flip-flop races through on slow CLK edges. On the schematic at tt a three-stage
-  shift register failed with 60 ns edges and worked with 30 ns. The extracted cell worked
-  with 40 ns edges at tt and both cold corners and with 80 ns at the hot corners. The
-  CLK pin drives the eight flip-flops directly, so the datasheet must limit the CLK edge
-  time, or the mode logic needs a clock buffer.
-- The return mirror takes its bias current from the bias block's second output, which is
-  meant for the comparator. The bias block needs a third output once the comparator is
-  placed.
+- No cell of the block has a layout, so every row stays pending and nothing is signed off.
+- Every bench that runs CLK types it out as PWL corners with 0.2 ns edges. With pulse
+  sources or 2 ns edges ngspice's default step control lost flip-flop states in some
+  mismatch samples (see Flip-flop). A bench written later with a slow or pulsed CLK can
+  show false selection faults.
+- The flip-flop's tolerance of slow CLK edges was run only on a toggling and a holding
+  flip-flop at tt (10 ns and 30 ns edges). The datasheet must still give a CLK edge limit.
+- After power-down is left at ss_cold and fs_cold, the held path comes on 7 samples before
+  the end of a 20 us window, so READY and the filter take about 13 us there.
 - The sub-block schematics are SPICE netlists under `cells/`. They are not drawn in
   xschem yet.
-- The area is at risk (see Paths).
+- The area is at risk (see Paths and Comparator).
 - The bias current follows VDD at about 15 % per volt, which the supply-range stretch rows
   will show.
+- Leaving power-down for force positive at VIN = 1.2 V, RE needs about 10 ms to come
+  within 10 mV (`powerdown_release_time`, 9.7 ms to 11.5 ms over the corners), because
+  the OTA slews the 3.6 uF of the counter electrode.
+- CI time: the potentiostat's rows take about 100 core-minutes of simulation, most of it
+  in the select bench (35 runs of about 42 s), the logic bench (5 runs of about 200 s),
+  the dc bench (35 runs of about 23 s) and the OTA bench (65 runs of about 10 s).

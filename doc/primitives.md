@@ -220,11 +220,17 @@ The row, measured from the cell's bottom edge:
 A poly column crosses both diffusions wherever a PMOS and an NMOS share a gate, and
 neighbouring devices on a common net share their strip. Source and drain strips rise in
 local interconnect to the rails or to metal1 tracks, and gates are contacted on the two
-tracks in the gap. The flip-flop's four transmission-gate columns have split poly, with
-the PMOS half contacted above the PMOS and the NMOS half below the NMOS. CB and C run on
-one track on each of those sides, taken from their inverter strips, and RN has a third
-track above the PMOS. The flip-flop has one diffusion break in both rows, after the clock
-inverters, and two in the PMOS row alone.
+tracks in the gap.
+
+The flip-flop holds, from left to right, the CLK and CB inverters, the R inverter, the
+master with its keeper, the NOR, the NAND, the slave with its keeper and the output
+inverter. Each clocked stack keeps the series order of the schematic. The four clock
+columns have split poly, with the PMOS half contacted above the PMOS and the NMOS half
+below the NMOS. CB and C run on two tracks above the PMOS, taken from their inverter
+strips, and reach each NMOS half through local interconnect over the uncontacted strip
+beside it. RN has a third track above the PMOS, and A has one track below the NMOS. The
+flip-flop has two diffusion breaks in both rows, after the clock inverters and after the
+NOR.
 
 ### Pins and sizes
 
@@ -239,11 +245,11 @@ from the cell's left edge at the default sizes.
 | `inv` | 1.5 / 0.75 / 0.5 | 1.69 | 11.91 | A 0.455, Y 1.235 |
 | `nand2` | 1.5 / 1.5 / 0.5 | 2.48 | 17.47 | A 0.845, B 1.385, Y 2.025 |
 | `nor2` | 3 / 0.75 / 0.5 | 2.48 | 17.47 | A 0.845, B 1.385, Y 2.025 |
-| `dffr` | 1 / 0.5 / 0.5 | 12.00 | 84.54 | CLK 0.845, D 2.575, RN 5.335, Q 11.545 |
+| `dffr` | 1 / 0.5 / 0.5 | 14.62 | 103.00 | CLK 0.845, D 3.755, RN 2.965, Q 14.165 |
 
-Eight flip-flops and forty two-input gates take about 1,400 um2 before routing. Widths
+Eight flip-flops and forty two-input gates take about 1,500 um2 before routing. Widths
 above what the row holds are refused. That is 3 um PMOS and 1.5 um NMOS for the gates,
-and 1.88 um PMOS and 0.815 um NMOS for the flip-flop, whose extra tracks take the room.
+and 1.88 um PMOS and 1.215 um NMOS for the flip-flop, whose extra tracks take the room.
 
 ### Abutment
 
@@ -295,15 +301,15 @@ inside each limit.
 | `logic_inv` | 2 | A Y VDD VSS | 62.3 |
 | `logic_nand2` | 4 | A B Y VDD VSS | 71.0 |
 | `logic_nor2` | 4 | A B Y VDD VSS | 71.0 |
-| `logic_dffr` | 24 | D CLK RN Q VDD VSS | 175.9 |
+| `logic_dffr` | 32 | D CLK RN Q VDD VSS | 204.8 |
 
 Each instance places its `lp_logic_` cell in a p-tap ring and joins the ring to the VSS
 rail on metal1 at both ends. Its ports are labelled in the top cell, the signal pins on
 their metal2 stripes and VDD and VSS on the rails. DRC with both decks and LVS pass on
 all four. A GDS carries no port order, so `signoff/logic_cells.toml` gives each cell its
 `ports`. In a scratch transient
-of the extracted `logic_dffr` at tt, Q followed D on each rising CLK edge and cleared
-while RN was low.
+of the extracted `logic_dffr` at tt and at fs_cold, Q followed D on each rising CLK edge
+and cleared while RN was low.
 
 ## Characterisation
 
