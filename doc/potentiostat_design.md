@@ -226,6 +226,159 @@ later runs change the sources with alter, because each reset reloads the kit's m
 
 ### Results on the schematic
 
+The comparator rows are in `signoff/potentiostat.toml`. Every figure below comes from
+`signoff sim CONFIG comparator --schematic` with the options given in each table, made
+on a study configuration that held the same rows, the same bench and the same cell
+before they moved into the block's configuration. The runs with samples used `-j 2`.
+
+With `--corner CORNER --samples 0`, once for each corner:
+
+| Figure | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| trip_up_mv | | 2.72 | 1.92 | 3.44 | 3.40 | 1.96 |
+| trip_down_mv | | -3.20 | -2.36 | -4.00 | -4.00 | -2.37 |
+| offset_mv | | -0.24 | -0.22 | -0.28 | -0.30 | -0.20 |
+| hysteresis_mv | 2 to 10 | 5.92 | 4.28 | 7.44 | 7.40 | 4.33 |
+| trip_worst_mv | at most 20 | 3.20 | 2.36 | 4.00 | 4.00 | 2.37 |
+| delay_us | at most 5 | 0.64 | 0.53 | 0.74 | 0.70 | 0.58 |
+| ready_margin_us | above 0 | 3.84 | 4.79 | 3.35 | 3.35 | 5.06 |
+| idd_ua | at most 3 | 1.84 | 1.84 | 1.84 | 1.82 | 1.86 |
+| idd_pd_na | at most 10 | 0.068 | 0.061 | 0.29 | 0.60 | 0.061 |
+| wrong_far | 0 | 0 | 0 | 0 | 0 | 0 |
+| wrong_at_ready | 0 | 0 | 0 | 0 | 0 | 0 |
+| ready_threshold_ua | recorded | 0.41 | 0.49 | 0.39 | 0.33 | 0.57 |
+
+With `--corner CORNER --samples 30` at the three corners of the mismatch rows:
+
+| Figure | tt | ss_cold | fs_cold |
+|---|---|---|---|
+| trip_worst_mv, worst sample (limit 20) | 7.48 (sample 3) | 6.44 (sample 3) | 6.48 (sample 3) |
+| offset_mv, mean and sigma | -0.73, 1.67 | -0.70, 1.59 | -0.69, 1.61 |
+| hysteresis_mv, range (limit 2 to 10) | 5.73 to 6.18 | 4.12 to 4.49 | 4.12 to 4.52 |
+| ready_margin_us, least (above 0) | 3.60 (sample 3) | 4.50 (sample 28) | 4.70 (sample 28) |
+| delay_us, most | 0.73 | 0.60 | 0.66 |
+| idd_ua, most | 1.87 | 1.88 | 1.90 |
+| wrong_far and wrong_at_ready, most | 0 | 0 | 0 |
+
+With `--samples 0 --at ib=0.8u,1.14u` at all five corners, the ends of the bias block's
+ICMP range:
+
+| Figure | Worst | Where |
+|---|---|---|
+| trip_worst_mv | 4.04 | ff_hot, 0.8 uA |
+| hysteresis_mv | 4.28 to 7.52 | ss_cold and ff_hot, 0.8 uA |
+| delay_us | 0.92 | ff_hot, 0.8 uA |
+| ready_margin_us | 2.74 | ff_hot, 1.14 uA |
+| idd_ua | 2.10 | fs_cold, 1.14 uA |
+| idd_pd_na | 0.60 | sf_hot |
+| wrong_far, wrong_at_ready | 0 | every run |
+
+With `--corner tt,ss_cold --samples 0 --at vdd=2.4,3.6`, outside the rows, the comparator
+still decides at 2.4 V (trip_worst_mv 3.40 and 2.52, ready margin 1.69 us and 2.31 us).
+The READY threshold follows VDD, because the chain's current does, from 0.17 uA at 2.4 V
+to 0.52 uA (tt) and 0.61 uA (ss_cold) at 3.6 V.
+
+A run takes about 6 s of CPU, so the five corners and 90 samples cost about 10
+core-minutes.
+
+### Open items
+
+- The comparator has no layout. It needs the pair as a `cc_pair`, the load as a
+  PMOS device row with dummies (no cascode is used), and device rows for the unit
+  mirrors and the two long stacks. The 848 um2 of gate, much of it at L = 18 um to
+  20 um with full dummies, may not fit the 1,500 um2 of the area budget in the Limpa
+  architecture (section Area).
+- READY rises after CMP only by a timing margin (2.7 us at least), set by the 10/10 um
+  gate against the start-up of the load mirror.
+- The READY threshold moves with process, temperature and VDD (0.17 uA to 0.61 uA over
+  the runs above).
+- The hysteresis follows absolute temperature, 4.1 mV at -40 C to 7.5 mV at 85 C.
+- The offset sigma over 30 samples is above the hand estimate.
+- The bench feeds IB from an ideal source. The select, wake and auto benches run the
+  comparator from the bias cell.
+- The supply-current peak while SECOND or the sense node passes mid-supply is not
+  measured.
+
+## Mode logic
+
+The mode logic (`rtl/mode_logic.v`) decodes MODE and filters the comparator. Its ports
+are those of the plan except POL, which is the positive-path enable itself and is taken
+from `en_pos` at the top, so the netlist holds no two ports on one net.
+
+| Port | Direction | Function |
+|---|---|---|
+| `cmp` | input | comparator output, 1 for a positive cell voltage (VIN below VCM) |
+| `mode[1:0]` | input | 00 auto, 01 force positive, 10 force negative, 11 power-down |
+| `clk` | input | filter clock, 10 kHz to 1 MHz |
+| `rst_n` | input | asynchronous reset, active low |
+| `bias_ok` | input | high once the comparator's bias works |
+| `en_pos`, `en_neg` | output | path enables, also POL (`en_pos`) |
+| `pd` | output | power-down |
+
+In the forced modes and in power-down the outputs are a combinational function of MODE.
+In auto mode the comparator is synchronised by two flip-flops and a 3-bit counter counts
+the run of equal samples. The polarity is taken, and the matching path enabled, on the
+fourth equal sample, six CLK edges after the comparator settles. The filter is cleared
+while RSTN is low, in power-down and while `bias_ok` is low, so after any of them both
+paths stay off until four samples of a working comparator have been taken (case 3 of
+the second review). The counter starts at -3, so the two reset values that leave the
+synchroniser first are never counted as samples.
+
+The stand-alone tests (`tests/mode_logic_tb.v`, run by `make rtl-test` on the RTL and on
+the synthesised gates) cover every mode and every change between modes, runs of three
+and four equal samples, chatter at the clock rate and in runs of up to three, leaving
+power-down in auto in both polarities with `bias_ok` late, a comparator still wrong when
+`bias_ok` rises, a bias lost in auto mode and RSTN in every mode. The fault
+`debounce_bypass` lets the raw comparator select the path, and the tests then fail.
+
+Yosys maps the RTL onto the four logic cells (`doc/primitives.md`) with the typical
+Liberty, and `synth/write_spice.py` types out the transistor netlist, committed as
+`cells/mode_logic.spice` and compared with each rebuild. The flip-flop has a clear only,
+so the counter's reset value of 5 is reached through inverters around two flops.
+ABC's default mapper fails on a library without a buffer, so the older `map` command is
+used.
+
+The `logic` bench drives the transistor netlist with the inputs of the testbench's run on
+the RTL, through 0.2 ns edges, and compares its three outputs with the RTL's outputs of
+that same run, 100 ns before each of the 640 rising CLK edges. `make netlist` writes both
+as PWL sources (`benches/logic_stimulus.py`). We first ran the RTL inside ngspice with
+`d_cosim`. Verilator reorders a module's ports there, and with Icarus the digital bridges
+needed a step limit of 20 ns, without which the count of differing samples changed from
+run to run. Plain PWL sources avoid both.
+
+### Flip-flop
+
+The first flip-flop was a transmission-gate master and slave, whose slave took its input
+from the master's storage node. At fs_cold the logic bench found 305 wrong samples on the
+schematic (CI of the previous landing). The slave could write back into the master while
+CB had fallen and C had not yet risen, and the result changed with the time step. The
+flip-flop is now a clocked-inverter (C2MOS) design of 32 devices:
+
+- Master and slave are clocked inverters with clocked-inverter keepers, so a keeper is
+  off whenever its input stage drives, and while both phases are low (or both high)
+  only pull-ups (or pull-downs) conduct. The slave takes the master's clocked output A
+  directly, with no inversion between, so a change of D can't pass both latches during
+  a phase overlap.
+- The master stores through NOR(A, R) and the slave through NAND(T, RN), with R made from
+  RN by an inverter, so both latches hold 0 during reset and a release of RN while CLK is
+  high leaves Q at 0. Q is buffered by an inverter.
+
+With it the logic bench meets its row at all five corners. Over 12 mismatch samples at
+fs_cold two samples still failed with 2 ns input edges (90 and 209 wrong samples). In
+sample 8 the polarity flip-flop lost its state in one time step of 0.6 ns on a CLK edge.
+The same sample kept its state with `reltol=1e-4`, with `method=gear`, with `trtol=1`,
+and with CLK edges of 0.2 ns, and an accurate run of a toggling flip-flop and a held
+flip-flop (`reltol=1e-5`, 0.05 ns step) worked with CLK edges of 10 ns and 30 ns at tt.
+We read this as ngspice's default step control integrating a latch wrongly across a clock
+edge, not as a race of the circuit. Sharp edges cost least (the run grew from 175 s to
+200 s, against twice the time with `reltol=1e-4`). The select bench showed the same loss
+of state in six of 30 samples at tt with 2 ns edges, and in one sample with a 0.2 ns
+pulse source, where ngspice stepped over a whole CLK edge. Every bench that runs CLK
+therefore types it out as PWL corners with 0.2 ns edges (`benches/clock.py`), and the
+select bench then has no wrong sample in 30 samples at tt.
+
+## Results on the schematic
+
 The figures below are from `signoff run signoff/potentiostat.toml` on the block's
 schematics (no layout exists), run on the tree of this landing before the select, wake
 and auto benches moved to a typed-out CLK. Those three benches were run again afterwards
@@ -294,7 +447,7 @@ on purpose to keep the loop stable.
 ## Half-width copy cascode
 
 The fault `cascode_half_width` halves both fingers of MN6's cascode and leaves MN5's
-alone. On the forced-mode core it moves the worst copy error from 0.07 % to 0.08 % up to
+alone. On the block's schematic it moves the worst copy error from 0.07 % to 0.08 % up to
 0.59 % to 0.73 % over the corners (the faults check of `signoff run signoff/potentiostat.toml`), far inside the 3 % row, so the fault is not caught and
 stands as a listed miss. The plan's fault relied on strong-inversion cascodes, where the
 same change put MN6 into triode and moved the copy by 9 % to 12 %. The output-resistance
