@@ -1,9 +1,10 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON = $(PYTHON_EXE)
-CELLS = ring_ptap ring_nwell mirror_n mirror_p pair_n pair_p res_array
+CELLS = ring_ptap ring_nwell mirror_n mirror_p pair_n pair_p res_array path_pos path_neg rm
 LOGIC_CELLS = logic_inv logic_nand2 logic_nor2 logic_dffr
+BLOCKS =
 PRIMITIVES = $(wildcard primitives/*.tcl)
-GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=build/gds/%.gds)
+GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
 .PHONY: layout netlist rtl-test liberty check signoff test clean
 
@@ -11,6 +12,13 @@ GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=build/gds/%.gds)
 layout: $(GDS)
 
 build/gds/%.gds: cells/%.tcl $(PRIMITIVES)
+	@mkdir -p build/logs
+	LIMPA_CELL=$< $(MAGIC) primitives/build_cell.tcl </dev/null >build/logs/$*.magic.log 2>&1 \
+		|| { tail -n 20 build/logs/$*.magic.log; exit 1; }
+	@test -s $@
+
+# A block is assembled from primitive instances by blocks/NAME/layout.tcl.
+build/gds/%.gds: blocks/%/layout.tcl blocks/lib.tcl $(PRIMITIVES)
 	@mkdir -p build/logs
 	LIMPA_CELL=$< $(MAGIC) primitives/build_cell.tcl </dev/null >build/logs/$*.magic.log 2>&1 \
 		|| { tail -n 20 build/logs/$*.magic.log; exit 1; }
