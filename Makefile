@@ -6,7 +6,7 @@ BLOCKS =
 PRIMITIVES = $(wildcard primitives/*.tcl)
 GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: layout netlist rtl-test liberty check signoff test clean
+.PHONY: layout netlist floorplan rtl-test liberty check signoff test clean
 
 # LAYOUT
 layout: $(GDS)
@@ -23,6 +23,12 @@ build/gds/%.gds: blocks/%/layout.tcl blocks/lib.tcl $(PRIMITIVES)
 	LIMPA_CELL=$< $(MAGIC) primitives/build_cell.tcl </dev/null >build/logs/$*.magic.log 2>&1 \
 		|| { tail -n 20 build/logs/$*.magic.log; exit 1; }
 	@test -s $@
+
+# The core floorplan from the drawn boxes, with estimates for blocks not drawn yet.
+# doc/floorplan.png is the committed copy.
+floorplan: layout
+	@mkdir -p build/floorplan
+	$(PYTHON) blocks/potentiostat/floorplan.py blocks/potentiostat/floorplan.toml --picture build/floorplan/floorplan.png
 
 # NETLISTS
 # The instance schematics are SPICE files under cells/, read as they are. The mode
@@ -67,7 +73,7 @@ liberty:
 	$(PYTHON) lib/characterise.py
 
 # OWN CHECKS
-check: layout rtl-test
+check: layout rtl-test floorplan
 	LIMPA_CELL=tests/primitives_test.tcl $(MAGIC) primitives/build_cell.tcl </dev/null
 	LIMPA_CELL=tests/logic_test.tcl $(MAGIC) primitives/build_cell.tcl </dev/null
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
