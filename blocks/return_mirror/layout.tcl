@@ -74,9 +74,15 @@ proc middle {span} {
 }
 
 # MIRROR RING
+# inset is the step from a row's box to the outer edge of its ring. PMOS diffusion
+# may come within 0.27 um of the n-tap, NMOS diffusion within 0.37 um of the p-tap.
+set clearance 0.3
+set inset [expr {[lp::grid clearance $clearance] + 120}]
+set sink_clearance 0.4
+set sink_inset [expr {[lp::grid clearance $sink_clearance] + 120}]
 set mirror_box [list 0 [lindex [dict get $lower box] 1] $upper_width \
     [expr {$diode_y + [lindex [dict get $diode box] 3]}]]
-set mirror_ring [lp::ring_around lp_ring_retmirror_mirror nwell $mirror_box 0.4 -net VDD -tap 0.6]
+set mirror_ring [lp::ring_around lp_ring_retmirror_mirror nwell $mirror_box $clearance -net VDD -tap 0.6]
 lp::place return_mirror lp_ring_retmirror_mirror 0 0
 lassign [dict get $mirror_ring outer] outer_x1 outer_y1 outer_x2 outer_y2
 
@@ -86,24 +92,24 @@ lassign [dict get $mirror_ring outer] outer_x1 outer_y1 outer_x2 outer_y2
 # they would partly overlap, so the rings do not share a side.
 set ring_gap 60
 lassign [dict get $cascode box] cx1 cy1 cx2 cy2
-set cascode_x [expr {$outer_x2 + $ring_gap + 200}]
-set cascode_y [expr {$outer_y2 - 200 - $cy2}]
+set cascode_x [expr {$outer_x2 + $ring_gap + $inset}]
+set cascode_y [expr {$outer_y2 - $inset - $cy2}]
 lp::place return_mirror lp_row_retmirror_cascode $cascode_x $cascode_y
 set cascode_ring [lp::ring_around lp_ring_retmirror_cascode nwell \
     [list $cascode_x [expr {$cascode_y + $cy1}] [expr {$cascode_x + $cx2}] [expr {$cascode_y + $cy2}]] \
-    0.4 -net VDD -tap 0.6]
+    $clearance -net VDD -tap 0.6]
 lp::place return_mirror lp_ring_retmirror_cascode 0 0
 
 # SINK RING
 # The p-tap ring keeps 0.6 um from the mirror ring's n-well, and its bottom is level
 # with the mirror ring's.
 lassign [dict get $sink box] sx1 sy1 sx2 sy2
-set sink_x [expr {$outer_x2 + 66 + 120 + 200}]
-set sink_y [expr {$outer_y1 + 200 - $sy1}]
+set sink_x [expr {$outer_x2 + 66 + 120 + $sink_inset}]
+set sink_y [expr {$outer_y1 + $sink_inset - $sy1}]
 lp::place return_mirror lp_row_retmirror_sink $sink_x $sink_y
 set sink_ring [lp::ring_around lp_ring_retmirror_sink ptap \
     [list $sink_x [expr {$sink_y + $sy1}] [expr {$sink_x + $sx2}] [expr {$sink_y + $sy2}]] \
-    0.4 -net VSS -tap 0.6]
+    $sink_clearance -net VSS -tap 0.6]
 lp::place return_mirror lp_ring_retmirror_sink 0 0
 load return_mirror -silent
 
