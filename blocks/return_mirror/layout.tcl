@@ -62,7 +62,7 @@ lp::place return_mirror lp_row_retmirror_lower $lower_x 0
 lp::place_flipped return_mirror lp_row_retmirror_upper 0 $upper_y
 lp::place return_mirror lp_row_retmirror_diode $diode_x $diode_y
 
-proc track {row net dx dy {flip 0}} {
+proc track {row net dy {flip 0}} {
     lassign [dict get $row tracks $net] y1 y2
     if {$flip} {
         return [list [expr {$dy - $y2}] [expr {$dy - $y1}]]
@@ -118,16 +118,16 @@ lassign [dict get $cascode_ring outer] x1 y1 x2 y2
 lp::paint_box m1 $outer_x2 [expr {$y2 - 120}] $x1 $y2
 lp::paint_box m1 $outer_x2 $y1 $x1 [expr {$y1 + 120}]
 set lower_end [expr {$lower_x + [lindex [dict get $lower box] 2]}]
-lp::tie_to_ring $mirror_ring [track $lower VDD 0 0] $lower_x $lower_end
-lp::tie_to_ring $mirror_ring [track $upper VDD 0 $upper_y 1] 0 $upper_width
-lp::tie_to_ring $cascode_ring [track $cascode VDD 0 $cascode_y] $cascode_x [expr {$cascode_x + $cx2}]
-lp::tie_to_ring $sink_ring [track $sink VSS 0 $sink_y] $sink_x [expr {$sink_x + $sx2}]
+lp::tie_to_ring $mirror_ring [track $lower VDD 0] $lower_x $lower_end
+lp::tie_to_ring $mirror_ring [track $upper VDD $upper_y 1] 0 $upper_width
+lp::tie_to_ring $cascode_ring [track $cascode VDD $cascode_y] $cascode_x [expr {$cascode_x + $cx2}]
+lp::tie_to_ring $sink_ring [track $sink VSS $sink_y] $sink_x [expr {$sink_x + $sx2}]
 
 # ROW LINKS
 # Metal2 columns at the left end join the mirror gates and the middle of each chain.
 set column [expr {$lower_x + 90}]
-foreach {net flip} {IN 1 sa3 1 sb3 1} {
-    lp::link [track $lower $net 0 0] [track $upper $net 0 $upper_y 1] $column
+foreach net {IN sa3 sb3} {
+    lp::link [track $lower $net 0] [track $upper $net $upper_y 1] $column
     incr column 120
 }
 
@@ -142,37 +142,46 @@ set columns [dict create VCR $tap_column IN [expr {$tap_column + 200}] \
 set start [expr {$upper_width - 200}]
 
 foreach net {XA XB} {
-    set y [middle [track $upper $net 0 $upper_y 1]]
+    set y [middle [track $upper $net $upper_y 1]]
     set x [dict get $columns $net]
-    set target [middle [track $cascode $net 0 $cascode_y]]
+    set target [middle [track $cascode $net $cascode_y]]
     lp::stack $start $y m1 m3
     lp::route [list $start $y $x $y $x $target]
     lp::stack $x $target m1 m4
 }
 
-set y [middle [track $upper IN 0 $upper_y 1]]
+set y [middle [track $upper IN $upper_y 1]]
 set x [dict get $columns IN]
-set target [middle [track $cascode IN 0 $cascode_y]]
+set target [middle [track $cascode IN $cascode_y]]
 lp::stack [expr {$start + 100}] $y m1 m3
 lp::route [list [expr {$start + 100}] $y $x $y $x $target]
 lp::stack $x $target m1 m4
 
-set y [middle [track $diode VCR 0 $diode_y]]
+set y [middle [track $diode VCR $diode_y]]
 set x [dict get $columns VCR]
-set cascode_gate [middle [track $cascode VCR 0 $cascode_y]]
-set sink_drain [middle [track $sink VCR 0 $sink_y]]
+set cascode_gate [middle [track $cascode VCR $cascode_y]]
+set sink_drain [middle [track $sink VCR $sink_y]]
 lp::stack [expr {$start - 100}] $y m1 m3
 lp::route [list [expr {$start - 100}] $y $x $y $x $sink_drain]
 lp::stack $x $cascode_gate m1 m4
 lp::stack $x $sink_drain m1 m4
 
 # PINS
-set lower_in [track $lower IN 0 0]
-lp::pin IN m1 $lower_x [lindex $lower_in 0] [expr {$lower_x + 60}] [lindex $lower_in 1]
-set out [track $cascode OUT 0 $cascode_y]
-lp::pin OUT m1 [expr {$cascode_x + $cx2 - 60}] [lindex $out 0] [expr {$cascode_x + $cx2}] [lindex $out 1]
-set ib [track $sink IB 0 $sink_y]
-lp::pin IB m1 [expr {$sink_x + $sx2 - 60}] [lindex $ib 0] [expr {$sink_x + $sx2}] [lindex $ib 1]
+# IN, OUT and IB leave on metal3 at the right edge, clear of the rings. A wire
+# reaches half its width past its end point, so end points stop that short.
+set edge [expr {max([lindex [dict get $cascode_ring outer] 2] + 66, [lindex [dict get $sink_ring outer] 2])}]
+set end [expr {$edge - 30}]
+set in_y [middle [track $upper IN $upper_y 1]]
+lp::wire m3 [dict get $columns IN] $in_y $end $in_y
+set out_y [middle [track $cascode OUT $cascode_y]]
+lp::stack [expr {$cascode_x + $cx2 - 100}] $out_y m1 m3
+lp::wire m3 [expr {$cascode_x + $cx2 - 100}] $out_y $end $out_y
+set ib_y [middle [track $sink IB $sink_y]]
+lp::stack [expr {$sink_x + $sx2 - 100}] $ib_y m1 m3
+lp::wire m3 [expr {$sink_x + $sx2 - 100}] $ib_y $end $ib_y
+foreach {net y} [list IN $in_y OUT $out_y IB $ib_y] {
+    lp::pin $net m3 [expr {$edge - 100}] [expr {$y - 30}] $edge [expr {$y + 30}]
+}
 lp::pin VDD m1 $outer_x1 $outer_y1 [expr {$outer_x1 + 120}] [expr {$outer_y1 + 120}]
 lassign [dict get $sink_ring outer] x1 y1 x2 y2
 lp::pin VSS m1 [expr {$x2 - 120}] $y1 $x2 [expr {$y1 + 120}]
