@@ -11,10 +11,24 @@ proc lp::place_flipped {parent child x y} {
     return $child
 }
 
+# The span of a row's track once the row is placed dy up, flipped or not.
+proc track {row net dy {flip 0}} {
+    lassign [dict get $row tracks $net] y1 y2
+    if {$flip} {
+        return [list [expr {$dy - $y2}] [expr {$dy - $y1}]]
+    }
+    return [list [expr {$y1 + $dy}] [expr {$y2 + $dy}]]
+}
+
+proc middle {span} {
+    return [expr {([lindex $span 0] + [lindex $span 1]) / 2}]
+}
+
 # MIRROR SEGMENTS
 # Each mirror device is six 10/20 um segments in series, one letter each. Segment k
-# of A and of B sit side by side in one row, A on the left where order is -1, and
-# the orders and places are chosen so that both chains share one centre in x and y.
+# of A and of B sit side by side in one row, so no segment pair has a y offset. A
+# stands left of B for segments 1, 4 and 5 and right for 2, 3 and 6, and the pairs
+# are spread so that both chains share one centre in x too.
 set letters {A1 A A2 B A3 C A4 E A5 F A6 G B1 H B2 I B3 J B4 K B5 L B6 M}
 set segments {}
 foreach chain {A B} {
@@ -53,7 +67,7 @@ set sink [lp::device_row lp_row_retmirror_sink n 4 4 DNSD \
 set upper_width [lindex [dict get $upper box] 2]
 set lower_x [expr {($upper_width - [lindex [dict get $lower box] 2]) / 2}]
 set upper_y [expr {[lindex [dict get $lower box] 3] + 60 + [lindex [dict get $upper box] 3]}]
-lassign [dict get $upper tracks VDD] rail_low rail_high
+set rail_high [lindex [dict get $upper tracks VDD] 1]
 set diode_x [expr {$upper_width - [lindex [dict get $diode box] 2]}]
 set diode_y [expr {$upper_y - $rail_high - [lindex [dict get $diode tracks VDD] 0]}]
 
@@ -61,17 +75,6 @@ lp::start_cell return_mirror
 lp::place return_mirror lp_row_retmirror_lower $lower_x 0
 lp::place_flipped return_mirror lp_row_retmirror_upper 0 $upper_y
 lp::place return_mirror lp_row_retmirror_diode $diode_x $diode_y
-
-proc track {row net dy {flip 0}} {
-    lassign [dict get $row tracks $net] y1 y2
-    if {$flip} {
-        return [list [expr {$dy - $y2}] [expr {$dy - $y1}]]
-    }
-    return [list [expr {$y1 + $dy}] [expr {$y2 + $dy}]]
-}
-proc middle {span} {
-    return [expr {([lindex $span 0] + [lindex $span 1]) / 2}]
-}
 
 # MIRROR RING
 # inset is the step from a row's box to the outer edge of its ring. PMOS diffusion
@@ -114,6 +117,7 @@ lp::place return_mirror lp_ring_retmirror_sink 0 0
 load return_mirror -silent
 
 # RAILS TO RINGS
+# Two metal1 bridges join the cascode ring to the mirror ring.
 lassign [dict get $cascode_ring outer] x1 y1 x2 y2
 lp::paint_box m1 $outer_x2 [expr {$y2 - 120}] $x1 $y2
 lp::paint_box m1 $outer_x2 $y1 $x1 [expr {$y1 + 120}]
