@@ -62,11 +62,11 @@ set sink [lp::device_row lp_row_retmirror_sink n 4 4 DNSD \
 
 # PLACES
 # The upper row is flipped, so the tracks of both rows meet in one channel and the
-# gate tracks face the ring. The diode row lies on the upper row's rail, whose track
-# it shares.
+# gate tracks face the ring. The outermost track of both rows is sb3, and the two lie
+# on one another. The diode row lies on the upper row's rail, whose track it shares.
 set upper_width [lindex [dict get $upper box] 2]
 set lower_x [expr {($upper_width - [lindex [dict get $lower box] 2]) / 2}]
-set upper_y [expr {[lindex [dict get $lower box] 3] + 60 + [lindex [dict get $upper box] 3]}]
+set upper_y [expr {[lindex [dict get $lower tracks sb3] 0] + [lindex [dict get $upper tracks sb3] 1]}]
 set rail_high [lindex [dict get $upper tracks VDD] 1]
 set diode_x [expr {$upper_width - [lindex [dict get $diode box] 2]}]
 set diode_y [expr {$upper_y - $rail_high - [lindex [dict get $diode tracks VDD] 0]}]
@@ -128,9 +128,9 @@ lp::tie_to_ring $cascode_ring [track $cascode VDD $cascode_y] $cascode_x [expr {
 lp::tie_to_ring $sink_ring [track $sink VSS $sink_y] $sink_x [expr {$sink_x + $sx2}]
 
 # ROW LINKS
-# Metal2 columns at the left end join the mirror gates and the middle of each chain.
+# Metal2 columns at the left end join the mirror gates and the middle of chain A.
 set column [expr {$lower_x + 90}]
-foreach net {IN sa3 sb3} {
+foreach net {IN sa3} {
     lp::link [track $lower $net 0] [track $upper $net $upper_y 1] $column
     incr column 120
 }
