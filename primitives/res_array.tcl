@@ -7,10 +7,13 @@ source [file join [file dirname [info script]] guard_ring.tcl]
 # {p NET n NET}. With -join series a letter's strips are chained end to end in pattern
 # order from p to n; with -join parallel all of them run from p to n.
 #
-# Returns a dict with the cell, its outer box and {net {x1 y1 x2 y2}} of a metal1
-# stretch of each port, in internal units.
+# With -ring 0 no ring is drawn, so that the array can share the ring of its block.
+# The block must then tie the rail rows to that ring.
+#
+# Returns a dict with the cell, its outer box, {net {x1 y1 x2 y2}} of a metal1
+# stretch of each port and the {y1 y2} of the two rail rows, in internal units.
 proc lp::res_array {cell w l pattern nets args} {
-    set opt [lp::options {join series rail VSS clearance 0.6} $args]
+    set opt [lp::options {join series rail VSS clearance 0.6 ring 1} $args]
     lp::check_cell cell $cell lp_res_
     set width [lp::grid w $w]
     if {$w ni {0.35 0.69 1.41 2.85 5.73}} {
@@ -27,6 +30,10 @@ proc lp::res_array {cell w l pattern nets args} {
         lp::refuse join $join "join is series or parallel"
     }
     set rail [lp::check_net rail [dict get $opt rail]]
+    set with_ring [dict get $opt ring]
+    if {$with_ring ni {0 1}} {
+        lp::refuse ring $with_ring "ring is 0 or 1"
+    }
     lp::check_pattern $pattern $nets strip {p n}
     set letters [lsearch -all -inline -not [lsort -unique [split $pattern ""]] D]
     set base [string range $cell [string length lp_res_] end]
@@ -167,13 +174,17 @@ proc lp::res_array {cell w l pattern nets args} {
 
     # RING
     set box [list 0 [lindex [dict get $low $rail] 0] $x_end [lindex [dict get $high $rail] 1]]
+    set rails [list [dict get $low $rail] [dict get $high $rail]]
+    if {!$with_ring} {
+        return [dict create cell $cell outer $box ports $ports rails $rails]
+    }
     set ring [lp::ring_around lp_ring_${base} ptap $box [dict get $opt clearance] -net $rail]
     lp::place $cell [dict get $ring cell] 0 0
     load $cell -silent
     foreach side {low high} {
         lp::tie_to_ring $ring [dict get [set $side] $rail] 0 $x_end
     }
-    return [dict create cell $cell outer [dict get $ring outer] ports $ports]
+    return [dict create cell $cell outer [dict get $ring outer] ports $ports rails $rails]
 }
 
 proc lp::is_p {nets net} {

@@ -358,6 +358,22 @@ test res-parallel {parallel strips have their n end at the top} -body {
     expr {[lindex [dict get $found ports A2] 1] > 0}
 } -result 1
 
+test res-ring-flag {a ring option that is neither 0 nor 1} -body {
+    resistors 0.35 10 DABD $halves -ring 2
+} -returnCodes error -match glob -result {parameter ring: ring is 0 or 1*}
+
+test res-ring-off {without a ring the outer box is the array's own} -body {
+    set before [llength [cellname list allcells]]
+    set found [resistors 0.35 10 DABD $halves -ring 0]
+    list [expr {[llength [cellname list allcells]] - $before}] [lindex [dict get $found outer] 0] \
+        [llength [dict get $found rails]]
+} -result {1 0 2}
+
+test res-ring-on {with a ring the outer box reaches past the strips} -body {
+    set found [resistors 0.35 10 DABD $halves -ring 1]
+    expr {[lindex [dict get $found outer] 0] < 0}
+} -result 1
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
