@@ -1,0 +1,194 @@
+source [file join [file dirname [info script]] .. lib.tcl]
+source [file join [file dirname [info script]] .. .. primitives device_row.tcl]
+source [file join [file dirname [info script]] .. .. primitives res_array.tcl]
+source [file join [file dirname [info script]] wiring.tcl]
+
+set top bias
+
+# NMOS ROWS
+# XN1 sits in the middle of the eight XN2 fingers. The XN2 dummies sit on RS and the
+# cascode dummies on RN, their own source nets, which saves two diffusion breaks each.
+set reference {A {g NB s VSS d NB} B {g NB s RS d PB}}
+set rows(xn) [lp::device_row lp_row_bias_reference n 10 2 DBBBBABBBBD $reference -rail RS]
+set rows(copies) [lp::device_row lp_row_bias_copies n 10 2 DSKD \
+    {S {g NB s VSS d SU} K {g NB s VSS d VCP}} -rail VSS]
+set rows(cascode_n) [lp::device_row lp_row_bias_cascode_n n 16 16 DAAD {A {g VCN s RN d VCN}} -rail RN]
+set rows(switch) [lp::device_row lp_row_bias_switch n 3.25 20 DAD {A {g PDB s VSS d RM}} -rail VSS]
+set rows(clamps_n) [lp::device_row lp_row_bias_clamps_n n 1 1 DIOSVD \
+    {I {g PD s VSS d PDB} O {g PD s VSS d NB} S {g PD s VSS d SU} V {g PD s VSS d VCN}} -rail VSS]
+set rows(inject) [lp::device_row lp_row_bias_inject n 1 2 DJD {J {g SU s VSS d PB}} -rail VSS]
+
+# RESISTORS
+# One array holds the three strings, RC, RN and RP, and shares the NMOS ring. The RN
+# string ends on VSS, which the generator keeps off its ports, so that end is named
+# RN_END and joined to the ring here.
+set strings [lp::res_array lp_res_bias 0.35 18.5 D[string repeat C 3][string repeat N 13][string repeat P 13]D \
+    {C {p RS n RM} N {p RN n RN_END} P {p VDD n RP}} -join series -rail VSS -ring 0]
+
+# PMOS ROWS
+# The pull-up chain is split over two rows of four. The second row's dummies sit on
+# PULL4, its first source, which saves a break.
+set outputs {A {g PB s VDD d IOTA} B {g PB s VDD d ICMP} C {g PB s VDD d NB} E {g PB s VDD d PB}
+    F {g PB s VDD d IRET} G {g PB s VDD d VCN}}
+set rows(mirror_p) [lp::device_row lp_row_bias_mirror_p p 4 8 DABCEFGD $outputs -rail VDD]
+set rows(cascode_p) [lp::device_row lp_row_bias_cascode_p p 12 8 DAAD {A {g VCP s RP d VCP}} -rail VDD]
+set rows(clamps_p) [lp::device_row lp_row_bias_clamps_p p 1 1 DIOVD \
+    {I {g PD s VDD d PDB} O {g PDB s VDD d PB} V {g PDB s VDD d VCP}} -rail VDD]
+set rows(pull_a) [lp::device_row lp_row_bias_pull_a p 0.42 20 DABCED \
+    {A {g PD s VDD d PULL1} B {g PD s PULL1 d PULL2} C {g PD s PULL2 d PULL3} E {g PD s PULL3 d PULL4}} -rail VDD]
+set rows(pull_b) [lp::device_row lp_row_bias_pull_b p 0.42 20 DABCED \
+    {A {g PD s PULL4 d PULL5} B {g PD s PULL5 d PULL6} C {g PD s PULL6 d PULL7} E {g PD s PULL7 d SU}} -rail PULL4]
+
+lp::start_cell $top
+
+# NMOS PLACES
+# Rows are placed by the lower left corner of their box. Coordinates are internal
+# units (5 nm) with the NMOS rows' lower left corner at the origin.
+set gap 200
+bias::put switch 0 0
+bias::put cascode_n 0 [expr {[bias::top switch] + 100}]
+set middle [expr {[bias::right cascode_n] + $gap}]
+bias::put clamps_n $middle 0
+bias::put inject $middle [expr {[bias::top clamps_n] + 100}]
+set res_height [expr {[lindex [dict get $strings outer] 3] - [lindex [dict get $strings outer] 1]}]
+bias::put xn $middle [expr {$res_height - [bias::height xn]}]
+bias::put copies [expr {[bias::right xn] - [bias::width copies]}] 0
+set res_x [expr {[bias::right xn] + $gap}]
+set res_y [expr {-[lindex [dict get $strings outer] 1]}]
+lp::place $top lp_res_bias $res_x $res_y
+load $top -silent
+
+# NMOS RING
+# Resistor poly keeps 0.48 um from the tap, so the ring stands 0.1 um further off the
+# array than off the rows.
+set ring_n [lp::ring_around lp_ring_bias_n ptap \
+    [list 0 0 [expr {$res_x + [lindex [dict get $strings outer] 2] + 20}] $res_height] 0.4 -net VSS]
+lp::place $top lp_ring_bias_n 0 0
+load $top -silent
+lassign [dict get $ring_n outer] nx1 ny1 nx2 ny2
+lassign [dict get $ring_n hole] nh1 nh2 nh3 nh4
+
+# PMOS PLACES
+# The pull-up rows set the width. The n-tap must keep 0.76 um from the NMOS ring's
+# p-tap, and the rows sit 0.35 um inside a ring of 0.5 um. The n-well's left edge is
+# set level with the thick-oxide marker round the NMOS ring, 0.185 um outside its tap.
+set clear_p 70
+set tap_p 100
+set well 66
+set p_left [expr {$nx1 - 37 + $well + $tap_p + $clear_p}]
+set p_bottom [expr {$ny2 + 160 + $tap_p + $clear_p}]
+bias::put mirror_p [expr {$p_left + 764}] $p_bottom
+bias::put clamps_p [expr {[bias::right mirror_p] + 100}] $p_bottom
+set pull_width [bias::width pull_a]
+bias::put cascode_p [expr {$p_left + $pull_width - [bias::width cascode_p]}] $p_bottom
+bias::put pull_b $p_left [expr {[bias::top cascode_p] + 100}]
+bias::put pull_a $p_left [expr {[bias::top pull_b] + 100}]
+set ring_p [lp::ring_around lp_ring_bias_p nwell \
+    [list $p_left $p_bottom [expr {$p_left + $pull_width}] [bias::top pull_a]] [lp::um $clear_p] \
+    -net VDD -tap [lp::um $tap_p]]
+lp::place $top lp_ring_bias_p 0 0
+load $top -silent
+lassign [dict get $ring_p outer] px1 py1 px2 py2
+
+# WIRING
+# Metal4 columns drop onto the row tracks. Nets whose rows do not share an x span
+# cross on metal3 over the bodies of the NMOS cascode and reference rows, where no
+# via lands. The resistor ports are stubs at the array's ends.
+set ring_n_low [expr {($ny1 + $nh2) / 2}]
+set ring_p_low [expr {($py1 + [lindex [dict get $ring_p hole] 1]) / 2}]
+set top_edge [expr {$py2 + $well}]
+set pin_end [expr {$top_edge - 50}]
+proc port_y {net} {
+    lassign [dict get $::strings ports $net] x1 y1 x2 y2
+    return [expr {($y1 + $y2) / 2 + $::res_y}]
+}
+set bus_rs 3300
+set bus_pdb 3460
+set bus_rn 3620
+set bus_rm 3780
+set bus_su 3940
+set jog_vcp 7600
+
+bias::drop NB 13390 {row:clamps_n row:xn row:mirror_p}
+bias::drop NB 16874 {row:xn row:copies}
+
+bias::drop PB 13550 {row:inject row:xn row:mirror_p}
+bias::drop PB 15500 {row:xn row:clamps_p}
+
+bias::drop VCN 12900 {row:cascode_n row:mirror_p}
+bias::drop VCN 13710 [list row:clamps_n row:mirror_p to:$pin_end]
+
+bias::drop SU 13870 [list row:clamps_n row:inject via:$bus_su row:pull_b]
+bias::drop SU 16714 [list via:$bus_su row:copies]
+bias::bus SU $bus_su 13870 16714
+
+bias::drop PD 14676 [list row:clamps_n row:clamps_p row:pull_b row:pull_a to:$pin_end]
+
+bias::drop PDB 14836 [list row:clamps_n via:$bus_pdb row:clamps_p]
+bias::drop PDB 11800 [list row:switch via:$bus_pdb]
+bias::bus PDB $bus_pdb 11800 14836
+
+bias::drop VCP 17734 [list row:copies row:cascode_p via:$jog_vcp to:$pin_end]
+bias::drop VCP 15800 [list row:clamps_p via:$jog_vcp]
+bias::bus VCP $jog_vcp 15800 17734
+
+bias::drop RS 18300 [list row:xn via:$bus_rs]
+bias::drop RS 18922 [list m1:[port_y RS] via:$bus_rs]
+bias::bus RS $bus_rs 18300 18922
+
+bias::drop RN 12700 [list row:cascode_n via:$bus_rn]
+bias::drop RN 19082 [list m1:[port_y RN] via:$bus_rn]
+bias::bus RN $bus_rn 12700 19082
+
+bias::drop RM 11960 [list row:switch via:$bus_rm]
+bias::drop RM 19402 [list via:$bus_rm m1:[port_y RM]]
+bias::bus RM $bus_rm 11960 19402
+
+bias::drop RP 23762 [list m1:[port_y RP] row:cascode_p]
+
+bias::drop PULL4 24300 {row:pull_a row:pull_b}
+
+foreach net {IOTA ICMP IRET} x {2000 2160 2320} {
+    bias::drop $net $x [list row:mirror_p to:$pin_end]
+}
+
+# SUPPLIES
+bias::drop VSS 14030 [list row:inject row:clamps_n m1:$ring_n_low]
+bias::drop VSS 17034 [list row:copies m1:$ring_n_low]
+bias::drop VDD 15160 [list row:clamps_p m1:$ring_p_low]
+bias::drop VDD 19242 [list m1:[port_y VDD] m1:$ring_p_low]
+
+# Rails reach the rings on metal1 where nothing lies between.
+set hole_p [dict get $ring_p hole]
+foreach {name net sides} {switch VSS left pull_a VDD both mirror_p VDD left cascode_p VDD right} {
+    lassign [bias::track $name $net] x1 x2 y
+    set span [list [expr {$y - 30}] [expr {$y + 30}]]
+    lp::tie_to_ring [expr {$net eq "VSS" ? $ring_n : $ring_p}] $span $x1 $x2 $sides
+}
+set res_right [expr {$res_x + [lindex [dict get $strings outer] 2]}]
+foreach span [dict get $strings rails] {
+    lassign [lp::shift $span $res_y] y1 y2
+    bias::paint m1 VSS $res_right $y1 $nh3 $y2
+}
+lassign [bias::track xn VSS] x1 x2 y
+bias::paint m1 VSS $x2 [expr {$y - 30}] $res_x [expr {$y + 30}]
+foreach x {13400 18400 23000} {
+    bias::paint m1 VSS $x [expr {$y - 30}] [expr {$x + 100}] $nh4
+}
+lassign [lp::shift [lindex [dict get $strings rails] 0] $res_y] y1 y2
+bias::paint m1 VSS 20000 $nh2 20100 $y1
+lassign [lp::moved [dict get $strings ports RN_END] $res_x $res_y] x1 y1 x2 y2
+bias::paint m1 VSS $x1 $y1 $nx2 $y2
+
+bias::check
+
+# PINS
+foreach net {IOTA ICMP IRET VCN PD VCP} x {2000 2160 2320 13710 14676 17734} {
+    lp::pin $net m4 [expr {$x - 30}] [expr {$pin_end - 200}] [expr {$x + 30}] $pin_end
+}
+lp::pin NB m4 13360 4200 13420 4400
+lp::pin PB m4 13520 4200 13580 4400
+lp::pin VDD m1 [expr {$px1 + 200}] [expr {$py2 - 100}] [expr {$px1 + 400}] $py2
+lp::pin VSS m1 [expr {$nx1 + 200}] $ny1 [expr {$nx1 + 400}] [expr {$ny1 + 100}]
+
+lp::write_gds $top
