@@ -8,12 +8,14 @@ source [file join [file dirname [info script]] guard_ring.tcl]
 # order from p to n; with -join parallel all of them run from p to n.
 #
 # With -ring 0 no ring is drawn, so that the array can share the ring of its block.
-# The block must then tie the rail rows to that ring.
+# The block must then tie the rail rows to that ring. With -rows shared all letters
+# share one metal1 row at each end, which needs each letter's strips side by side;
+# a port is then a stub over its own strip end and does not run to the array's edge.
 #
 # Returns a dict with the cell, its outer box, {net {x1 y1 x2 y2}} of a metal1
 # stretch of each port and the {y1 y2} of the two rail rows, in internal units.
 proc lp::res_array {cell w l pattern nets args} {
-    set opt [lp::options {join series rail VSS clearance 0.6 ring 1} $args]
+    set opt [lp::options {join series rail VSS clearance 0.6 ring 1 rows letter} $args]
     lp::check_cell cell $cell lp_res_
     set width [lp::grid w $w]
     if {$w ni {0.35 0.69 1.41 2.85 5.73}} {
@@ -36,6 +38,20 @@ proc lp::res_array {cell w l pattern nets args} {
     }
     lp::check_pattern $pattern $nets strip {p n}
     set letters [lsearch -all -inline -not [lsort -unique [split $pattern ""]] D]
+    set shared [dict get $opt rows]
+    if {$shared ni {letter shared}} {
+        lp::refuse rows $shared "rows is letter or shared"
+    }
+    set shared [expr {$shared eq "shared"}]
+    if {$shared} {
+        foreach letter $letters {
+            set first [string first $letter $pattern]
+            set last [string last $letter $pattern]
+            if {[string range $pattern $first $last] ne [string repeat $letter [expr {$last - $first + 1}]]} {
+                lp::refuse pattern $pattern "shared rows need the strips of $letter side by side"
+            }
+        }
+    }
     set base [string range $cell [string length lp_res_] end]
 
     set spacing 96      ;# 0.48 um between strips
@@ -102,11 +118,11 @@ proc lp::res_array {cell w l pattern nets args} {
 
     # TRACK ROWS
     # Each letter has one row of metal1 at each end, for its joints and ports, and the
-    # rail has one more.
-    set rows [concat $letters [list $rail]]
+    # rail has one more. Shared rows put every letter on one row, keyed by the empty name.
+    set rows [concat [expr {$shared ? [list {}] : $letters}] [list $rail]]
     set row_of {}
     foreach place $places strip $strips {
-        set row [expr {[lindex $place 0] eq "D" ? $rail : [lindex $place 0]}]
+        set row [expr {[lindex $place 0] eq "D" ? $rail : ($shared ? "" : [lindex $place 0])}]
         foreach net $strip {
             dict set row_of $net $row
         }
@@ -156,6 +172,14 @@ proc lp::res_array {cell w l pattern nets args} {
         set a [tcl::mathfunc::min {*}$xs]
         set b [tcl::mathfunc::max {*}$xs]
         set port [expr {$net ni $joints}]
+        if {$shared && $net ne $rail} {
+            lp::paint_box m1 $a $t1 $b $t2
+            if {$port} {
+                dict set ports $net [list $a $t1 $b $t2]
+                lp::label_box $net m1 $a $t1 $b $t2
+            }
+            continue
+        }
         if {$net eq $rail || ($port && $join eq "parallel")} {
             set a 0
             set b $x_end

@@ -374,6 +374,22 @@ test res-ring-on {with a ring the outer box reaches past the strips} -body {
     expr {[lindex [dict get $found outer] 0] < 0}
 } -result 1
 
+test res-rows-name {a row option that is neither letter nor shared} -body {
+    resistors 0.35 10 DAABBD $halves -rows both
+} -returnCodes error -match glob -result {parameter rows: rows is letter or shared*}
+
+test res-rows-apart {shared rows with a letter's strips apart} -body {
+    resistors 0.35 10 DAABBAD $halves -rows shared
+} -returnCodes error -match glob -result {parameter pattern: shared rows need the strips of A side by side*}
+
+test res-rows-shared {shared rows leave two rows at each end and ports over their strips} -body {
+    set letter [resistors 0.35 10 DAABBD $halves]
+    set found [resistors 0.35 10 DAABBD $halves -rows shared]
+    set height [expr {[lindex [dict get $letter outer] 3] - [lindex [dict get $letter outer] 1] - \
+        [lindex [dict get $found outer] 3] + [lindex [dict get $found outer] 1]}]
+    list $height [dict get $found ports A1] [dict get $found ports B2]
+} -result {240 {166 -572 236 -512} {664 -572 734 -512}}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
