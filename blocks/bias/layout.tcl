@@ -19,11 +19,11 @@ set rows(clamps_n) [lp::device_row lp_row_bias_clamps_n n 1 1 DIOSVD \
 set rows(inject) [lp::device_row lp_row_bias_inject n 1 2 DJD {J {g SU s VSS d PB}} -rail VSS]
 
 # RESISTORS
-# One array holds the three strings, RC, RN and RP, and shares the NMOS ring. The RN
-# string ends on VSS, which the generator keeps off its ports, so that end is named
-# RN_END and joined to the ring here.
+# One array holds the three strings, RC, RN and RP, with one shared row of joints at
+# each end, and shares the NMOS ring. The RN string ends on VSS, which the generator
+# keeps off its ports, so that end is named RN_END and joined to the rail here.
 set strings [lp::res_array lp_res_bias 0.35 18.5 D[string repeat C 3][string repeat N 13][string repeat P 13]D \
-    {C {p RS n RM} N {p RN n RN_END} P {p VDD n RP}} -join series -rail VSS -ring 0]
+    {C {p RS n RM} N {p RN n RN_END} P {p VDD n RP}} -join series -rail VSS -ring 0 -rows shared]
 
 # PMOS ROWS
 # The pull-up chain is split over two rows of four. The second row's dummies sit on
@@ -43,26 +43,29 @@ lp::start_cell $top
 
 # NMOS PLACES
 # Rows are placed by the lower left corner of their box. Coordinates are internal
-# units (5 nm) with the NMOS rows' lower left corner at the origin.
+# units (5 nm) with the NMOS rows' lower left corner at the origin. Stacked rows keep
+# 0.2 um between their outer tracks, which clears the local interconnect rule.
 set gap 200
+set stacked 40
 bias::put switch 0 0
-bias::put cascode_n 0 [expr {[bias::top switch] + 100}]
+bias::put cascode_n 0 [expr {[bias::top switch] + $stacked}]
 set middle [expr {[bias::right cascode_n] + $gap}]
 bias::put clamps_n $middle 0
-bias::put inject $middle [expr {[bias::top clamps_n] + 100}]
-set res_height [expr {[lindex [dict get $strings outer] 3] - [lindex [dict get $strings outer] 1]}]
-bias::put xn $middle [expr {$res_height - [bias::height xn]}]
-bias::put copies [expr {[bias::right xn] - [bias::width copies]}] 0
+bias::put inject $middle [expr {[bias::top clamps_n] + $stacked}]
+bias::put copies [expr {$middle + [bias::width xn] - [bias::width copies]}] 0
+bias::put xn $middle [expr {[bias::top copies] + $stacked}]
+lassign [dict get $strings outer] rx1 ry1 rx2 ry2
 set res_x [expr {[bias::right xn] + $gap}]
-set res_y [expr {-[lindex [dict get $strings outer] 1]}]
+set res_y [expr {[bias::top xn] - $ry2}]
 lp::place $top lp_res_bias $res_x $res_y
 load $top -silent
+set res_right [expr {$res_x + $rx2}]
 
 # NMOS RING
-# Resistor poly keeps 0.48 um from the tap, so the ring stands 0.1 um further off the
-# array than off the rows.
-set ring_n [lp::ring_around lp_ring_bias_n ptap \
-    [list 0 0 [expr {$res_x + [lindex [dict get $strings outer] 2] + 20}] $res_height] 0.4 -net VSS]
+# The rows sit 0.2 um below and above the hole and 0.4 um from its left side.
+# Resistor poly keeps 0.48 um from the tap, so the right side stands 0.5 um off.
+set ring_n [lp::guard_ring lp_ring_bias_n ptap -0.4 -0.2 [lp::um [expr {$res_right + 100}]] \
+    [lp::um [expr {[bias::top xn] + $stacked}]] -net VSS -tap 0.5]
 lp::place $top lp_ring_bias_n 0 0
 load $top -silent
 lassign [dict get $ring_n outer] nx1 ny1 nx2 ny2
@@ -76,16 +79,16 @@ set clear_p 70
 set tap_p 100
 set well 66
 set p_left [expr {$nx1 - 37 + $well + $tap_p + $clear_p}]
-set p_bottom [expr {$ny2 + 160 + $tap_p + $clear_p}]
+set p_bottom [expr {$ny2 + 160 + $tap_p + $stacked}]
 bias::put mirror_p [expr {$p_left + 764}] $p_bottom
 bias::put clamps_p [expr {[bias::right mirror_p] + 100}] $p_bottom
 set pull_width [bias::width pull_a]
 bias::put cascode_p [expr {$p_left + $pull_width - [bias::width cascode_p]}] $p_bottom
-bias::put pull_b $p_left [expr {[bias::top cascode_p] + 100}]
-bias::put pull_a $p_left [expr {[bias::top pull_b] + 100}]
-set ring_p [lp::ring_around lp_ring_bias_p nwell \
-    [list $p_left $p_bottom [expr {$p_left + $pull_width}] [bias::top pull_a]] [lp::um $clear_p] \
-    -net VDD -tap [lp::um $tap_p]]
+bias::put pull_b $p_left [expr {[bias::top cascode_p] + $stacked}]
+bias::put pull_a $p_left [expr {[bias::top pull_b] + $stacked}]
+set ring_p [lp::guard_ring lp_ring_bias_p nwell [lp::um [expr {$p_left - $clear_p}]] \
+    [lp::um [expr {$p_bottom - $stacked}]] [lp::um [expr {$p_left + $pull_width + $clear_p}]] \
+    [lp::um [expr {[bias::top pull_a] + $stacked}]] -net VDD -tap [lp::um $tap_p]]
 lp::place $top lp_ring_bias_p 0 0
 load $top -silent
 lassign [dict get $ring_p outer] px1 py1 px2 py2
@@ -98,16 +101,21 @@ set ring_n_low [expr {($ny1 + $nh2) / 2}]
 set ring_p_low [expr {($py1 + [lindex [dict get $ring_p hole] 1]) / 2}]
 set top_edge [expr {$py2 + $well}]
 set pin_end [expr {$top_edge - 50}]
+proc port_x {net} {
+    lassign [dict get $::strings ports $net] x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2 + $::res_x}]
+}
 proc port_y {net} {
     lassign [dict get $::strings ports $net] x1 y1 x2 y2
     return [expr {($y1 + $y2) / 2 + $::res_y}]
 }
-set bus_rs 3300
-set bus_pdb 3460
-set bus_rn 3620
-set bus_rm 3780
-set bus_su 3940
-set jog_vcp 7600
+set bus_rs [expr {[lindex [bias::track xn RS] 2] + 180}]
+set bus_pdb [expr {$bus_rs + 160}]
+set bus_rn [expr {$bus_rs + 320}]
+set bus_rm [expr {$bus_rs + 480}]
+set bus_su [expr {$bus_rs + 640}]
+lassign [bias::box cascode_p] x1 y1 x2 y2
+set jog_vcp [expr {($y1 + $y2) / 2}]
 
 bias::drop NB 13390 {row:clamps_n row:xn row:mirror_p}
 bias::drop NB 16874 {row:xn row:copies}
@@ -133,18 +141,18 @@ bias::drop VCP 15800 [list row:clamps_p via:$jog_vcp]
 bias::bus VCP $jog_vcp 15800 17734
 
 bias::drop RS 18300 [list row:xn via:$bus_rs]
-bias::drop RS 18922 [list m1:[port_y RS] via:$bus_rs]
-bias::bus RS $bus_rs 18300 18922
+bias::drop RS [port_x RS] [list m1:[port_y RS] via:$bus_rs]
+bias::bus RS $bus_rs 18300 [port_x RS]
 
 bias::drop RN 12700 [list row:cascode_n via:$bus_rn]
-bias::drop RN 19082 [list m1:[port_y RN] via:$bus_rn]
-bias::bus RN $bus_rn 12700 19082
+bias::drop RN [port_x RN] [list m1:[port_y RN] via:$bus_rn]
+bias::bus RN $bus_rn 12700 [port_x RN]
 
 bias::drop RM 11960 [list row:switch via:$bus_rm]
-bias::drop RM 19402 [list via:$bus_rm m1:[port_y RM]]
-bias::bus RM $bus_rm 11960 19402
+bias::drop RM [port_x RM] [list via:$bus_rm m1:[port_y RM]]
+bias::bus RM $bus_rm 11960 [port_x RM]
 
-bias::drop RP 23762 [list m1:[port_y RP] row:cascode_p]
+bias::drop RP [port_x RP] [list m1:[port_y RP] row:cascode_p]
 
 bias::drop PULL4 24300 {row:pull_a row:pull_b}
 
@@ -156,16 +164,14 @@ foreach net {IOTA ICMP IRET} x {2000 2160 2320} {
 bias::drop VSS 14030 [list row:inject row:clamps_n m1:$ring_n_low]
 bias::drop VSS 17034 [list row:copies m1:$ring_n_low]
 bias::drop VDD 15160 [list row:clamps_p m1:$ring_p_low]
-bias::drop VDD 19242 [list m1:[port_y VDD] m1:$ring_p_low]
+bias::drop VDD [port_x VDD] [list m1:[port_y VDD] m1:$ring_p_low]
 
 # Rails reach the rings on metal1 where nothing lies between.
-set hole_p [dict get $ring_p hole]
 foreach {name net sides} {switch VSS left pull_a VDD both mirror_p VDD left cascode_p VDD right} {
     lassign [bias::track $name $net] x1 x2 y
     set span [list [expr {$y - 30}] [expr {$y + 30}]]
     lp::tie_to_ring [expr {$net eq "VSS" ? $ring_n : $ring_p}] $span $x1 $x2 $sides
 }
-set res_right [expr {$res_x + [lindex [dict get $strings outer] 2]}]
 foreach span [dict get $strings rails] {
     lassign [lp::shift $span $res_y] y1 y2
     bias::paint m1 VSS $res_right $y1 $nh3 $y2
@@ -178,7 +184,8 @@ foreach x {13400 18400 23000} {
 lassign [lp::shift [lindex [dict get $strings rails] 0] $res_y] y1 y2
 bias::paint m1 VSS 20000 $nh2 20100 $y1
 lassign [lp::moved [dict get $strings ports RN_END] $res_x $res_y] x1 y1 x2 y2
-bias::paint m1 VSS $x1 $y1 $nx2 $y2
+lassign [lp::shift [lindex [dict get $strings rails] 1] $res_y] rail_low
+bias::paint m1 VSS $x1 $y2 $x2 $rail_low
 
 bias::check
 
