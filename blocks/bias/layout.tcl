@@ -96,7 +96,8 @@ lassign [dict get $ring_p outer] px1 py1 px2 py2
 # WIRING
 # Metal4 columns drop onto the row tracks. Nets whose rows do not share an x span
 # cross on metal3 over the bodies of the NMOS cascode and reference rows, where no
-# via lands. The resistor ports are stubs at the array's ends.
+# via lands. Column places are picked by hand on a 0.8 um pitch. bias::drop refuses
+# a column that misses its track, and bias::check two nets that come too close.
 set ring_n_low [expr {($ny1 + $nh2) / 2}]
 set ring_p_low [expr {($py1 + [lindex [dict get $ring_p hole] 1]) / 2}]
 set top_edge [expr {$py2 + $well}]
@@ -193,8 +194,9 @@ bias::check
 foreach net {IOTA ICMP IRET VCN PD VCP} x {2000 2160 2320 13710 14676 17734} {
     lp::pin $net m4 [expr {$x - 30}] [expr {$pin_end - 200}] [expr {$x + 30}] $pin_end
 }
-lp::pin NB m4 13360 4200 13420 4400
-lp::pin PB m4 13520 4200 13580 4400
+foreach net {NB PB} x {13390 13550} {
+    lp::pin $net m4 [expr {$x - 30}] [expr {$bus_su + 160}] [expr {$x + 30}] [expr {$bus_su + 360}]
+}
 lp::pin VDD m1 [expr {$px1 + 200}] [expr {$py2 - 100}] [expr {$px1 + 400}] $py2
 lp::pin VSS m1 [expr {$nx1 + 200}] $ny1 [expr {$nx1 + 400}] [expr {$ny1 + 100}]
 

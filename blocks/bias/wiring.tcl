@@ -1,14 +1,13 @@
-# Placing and wiring for the bias block. Rows are known by a short name in the
-# array rows, and every routed shape is kept with its net, so that shapes of two
-# nets on one metal that come too close are found before Magic writes the cell.
-
+# Every routed shape is kept with its net, so that two nets that come too close on
+# one metal are found before Magic writes the cell. A short is clean to DRC.
 namespace eval bias {
     variable offsets {}
     variable shapes {}
     variable spacing {m1 28 m2 28 m3 60 m4 60}
 }
 
-# Place a row so that the lower left corner of its box lands on (x, y).
+# Place a row of the array rows so that the lower left corner of its box lands on
+# (x, y).
 proc bias::put {name x y} {
     variable offsets
     upvar #0 rows rows
@@ -121,7 +120,7 @@ proc bias::drop {net x targets} {
     return [list $low $high]
 }
 
-# A metal3 wire at y from x1 to x2, with a via3 onto the metal4 column at each end.
+# A metal3 wire at y from x1 to x2. The columns at its ends take it with via:Y.
 proc bias::bus {net y x1 x2} {
     bias::wire m3 $net $x1 $y $x2 $y
 }
