@@ -26,8 +26,9 @@ set strings [lp::res_array lp_res_bias 0.35 18.5 D[string repeat C 3][string rep
     {C {p RS n RM} N {p RN n RN_END} P {p VDD n RP}} -join series -rail VSS -ring 0 -rows shared]
 
 # PMOS ROWS
-# The pull-up chain is split over two rows of four. The second row's dummies sit on
-# PULL4, its first source, which saves a break.
+# The pull-up chain is split over one row of four, which sets the block's width, and
+# two rows of two, which stand over the output mirror. The short rows' dummies sit on
+# their first source, which saves a break.
 set outputs {A {g PB s VDD d IOTA} B {g PB s VDD d ICMP} C {g PB s VDD d NB} E {g PB s VDD d PB}
     F {g PB s VDD d IRET} G {g PB s VDD d VCN}}
 set rows(mirror_p) [lp::device_row lp_row_bias_mirror_p p 4 8 DABCEFGD $outputs -rail VDD]
@@ -36,8 +37,10 @@ set rows(clamps_p) [lp::device_row lp_row_bias_clamps_p p 1 1 DIOVD \
     {I {g PD s VDD d PDB} O {g PDB s VDD d PB} V {g PDB s VDD d VCP}} -rail VDD]
 set rows(pull_a) [lp::device_row lp_row_bias_pull_a p 0.42 20 DABCED \
     {A {g PD s VDD d PULL1} B {g PD s PULL1 d PULL2} C {g PD s PULL2 d PULL3} E {g PD s PULL3 d PULL4}} -rail VDD]
-set rows(pull_b) [lp::device_row lp_row_bias_pull_b p 0.42 20 DABCED \
-    {A {g PD s PULL4 d PULL5} B {g PD s PULL5 d PULL6} C {g PD s PULL6 d PULL7} E {g PD s PULL7 d SU}} -rail PULL4]
+set rows(pull_b) [lp::device_row lp_row_bias_pull_b p 0.42 20 DABD \
+    {A {g PD s PULL4 d PULL5} B {g PD s PULL5 d PULL6}} -rail PULL4]
+set rows(pull_c) [lp::device_row lp_row_bias_pull_c p 0.42 20 DABD \
+    {A {g PD s PULL6 d PULL7} B {g PD s PULL7 d SU}} -rail PULL6]
 
 lp::start_cell $top
 
@@ -84,8 +87,9 @@ bias::put mirror_p [expr {$p_left + 764}] $p_bottom
 bias::put clamps_p [expr {[bias::right mirror_p] + 100}] $p_bottom
 set pull_width [bias::width pull_a]
 bias::put cascode_p [expr {$p_left + $pull_width - [bias::width cascode_p]}] $p_bottom
-bias::put pull_b $p_left [expr {[bias::top cascode_p] + $stacked}]
-bias::put pull_a $p_left [expr {[bias::top pull_b] + $stacked}]
+bias::put pull_b $p_left [expr {[bias::top mirror_p] + $stacked}]
+bias::put pull_c $p_left [expr {[bias::top pull_b] + $stacked}]
+bias::put pull_a $p_left [expr {max([bias::top pull_c], [bias::top cascode_p]) + $stacked}]
 set ring_p [lp::guard_ring lp_ring_bias_p nwell [lp::um [expr {$p_left - $clear_p}]] \
     [lp::um [expr {$p_bottom - $stacked}]] [lp::um [expr {$p_left + $pull_width + $clear_p}]] \
     [lp::um [expr {[bias::top pull_a] + $stacked}]] -net VDD -tap [lp::um $tap_p]]
@@ -127,11 +131,11 @@ bias::drop PB 15500 {row:xn row:clamps_p}
 bias::drop VCN 12900 {row:cascode_n row:mirror_p}
 bias::drop VCN 13710 [list row:clamps_n row:mirror_p to:$pin_end]
 
-bias::drop SU 13870 [list row:clamps_n row:inject via:$bus_su row:pull_b]
+bias::drop SU 13870 [list row:clamps_n row:inject via:$bus_su row:pull_c]
 bias::drop SU 16714 [list via:$bus_su row:copies]
 bias::bus SU $bus_su 13870 16714
 
-bias::drop PD 14676 [list row:clamps_n row:clamps_p row:pull_b row:pull_a to:$pin_end]
+bias::drop PD 14676 [list row:clamps_n row:clamps_p row:pull_b row:pull_c row:pull_a to:$pin_end]
 
 bias::drop PDB 14836 [list row:clamps_n via:$bus_pdb row:clamps_p]
 bias::drop PDB 11800 [list row:switch via:$bus_pdb]
@@ -155,7 +159,8 @@ bias::bus RM $bus_rm 11960 [port_x RM]
 
 bias::drop RP [port_x RP] [list m1:[port_y RP] row:cascode_p]
 
-bias::drop PULL4 24300 {row:pull_a row:pull_b}
+bias::drop PULL4 16200 {row:pull_a row:pull_b}
+bias::drop PULL6 10000 {row:pull_b row:pull_c}
 
 foreach net {IOTA ICMP IRET} x {2000 2160 2320} {
     bias::drop $net $x [list row:mirror_p to:$pin_end]
