@@ -7,10 +7,13 @@ source [file join [file dirname [info script]] lib.tcl]
 # across the whole row: gate nets below, the rest above unless listed in -below.
 # Neighbouring fingers that share no net get a break in the diffusion.
 #
+# With -ends bare a pattern may start and end on a device, for fingers that match
+# nothing.
+#
 # Returns a dict with the cell, its box, the diffusion box and {net {y1 y2}} of the
 # tracks, all in internal units (5 nm).
 proc lp::device_row {cell type w l pattern nets args} {
-    set opt [lp::options {rail "" below {} above {}} $args]
+    set opt [lp::options {rail "" below {} above {} ends dummy} $args]
     lp::check_cell cell $cell lp_row_
     lp::check_type type $type
     set width [lp::check_width w $w]
@@ -18,7 +21,11 @@ proc lp::device_row {cell type w l pattern nets args} {
     set rail [dict get $opt rail]
 
     # PATTERN
-    lp::check_pattern $pattern $nets finger {g s d}
+    set ends [dict get $opt ends]
+    if {$ends ni {dummy bare}} {
+        lp::refuse ends $ends "ends is dummy or bare"
+    }
+    lp::check_pattern $pattern $nets finger {g s d} $ends
     if {[string first D $pattern] >= 0 && $rail eq ""} {
         lp::refuse rail $rail "dummy fingers need a rail net"
     }

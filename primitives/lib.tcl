@@ -89,11 +89,11 @@ proc lp::check_net {name value} {
 
 # A pattern is a string of letters with a dummy D at each end, and nets a dict by
 # letter of what each device needs.
-proc lp::check_pattern {pattern nets dummy roles} {
+proc lp::check_pattern {pattern nets dummy roles {ends dummy}} {
     if {![regexp {^[A-Za-z]+$} $pattern]} {
         lp::refuse pattern $pattern "a pattern is a string of letters"
     }
-    if {[string index $pattern 0] ne "D" || [string index $pattern end] ne "D"} {
+    if {$ends eq "dummy" && ([string index $pattern 0] ne "D" || [string index $pattern end] ne "D")} {
         lp::refuse pattern $pattern "a pattern starts and ends with a dummy $dummy D"
     }
     set wanted [join [lmap role $roles {string cat "$role NET"}]]

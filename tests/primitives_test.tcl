@@ -98,6 +98,15 @@ test row-pattern-no-dummy {a pattern without a dummy at its start} -body {
     row n 1 1 AD $one -rail S
 } -returnCodes error -match glob -result {parameter pattern: a pattern starts and ends with a dummy*}
 
+test row-ends-name {an ends option that is neither dummy nor bare} -body {
+    row n 1 1 DAD $one -rail S -ends open
+} -returnCodes error -match glob -result {parameter ends: ends is dummy or bare*}
+
+test row-ends-bare {bare ends take a pattern with no dummy and need no rail} -body {
+    set found [row p 0.42 20 AB {A {g G s S d X} B {g G s X d Y}} -ends bare]
+    list [dict get $found fingers] [dict get $found breaks]
+} -result {2 0}
+
 test row-pattern-letter {a letter with no nets} -body {
     row n 1 1 DABD $one -rail S
 } -returnCodes error -match glob -result {parameter pattern: letter B has no entry*}

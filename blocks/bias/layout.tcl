@@ -26,21 +26,22 @@ set strings [lp::res_array lp_res_bias 0.35 18.5 D[string repeat C 3][string rep
     {C {p RS n RM} N {p RN n RN_END} P {p VDD n RP}} -join series -rail VSS -ring 0 -rows shared]
 
 # PMOS ROWS
-# The pull-up chain is split over one row of four, which sets the block's width, and
-# two rows of two, which stand over the output mirror. The short rows' dummies sit on
-# their first source, which saves a break.
+# The pull-up chain is split over one row of four and two rows of two, which stand side
+# by side over the output mirror. The chain carries a start-up current that matches
+# nothing, so its rows have no dummies. PULL6 is the top track of both short rows, which
+# are then joined on metal1 across the gap between them.
 set outputs {A {g PB s VDD d IOTA} B {g PB s VDD d ICMP} C {g PB s VDD d NB} E {g PB s VDD d PB}
     F {g PB s VDD d IRET} G {g PB s VDD d VCN}}
 set rows(mirror_p) [lp::device_row lp_row_bias_mirror_p p 4 8 DABCEFGD $outputs -rail VDD]
 set rows(cascode_p) [lp::device_row lp_row_bias_cascode_p p 12 8 DAAD {A {g VCP s RP d VCP}} -rail VDD]
 set rows(clamps_p) [lp::device_row lp_row_bias_clamps_p p 1 1 DIOVD \
     {I {g PD s VDD d PDB} O {g PDB s VDD d PB} V {g PDB s VDD d VCP}} -rail VDD]
-set rows(pull_a) [lp::device_row lp_row_bias_pull_a p 0.42 20 DABCED \
-    {A {g PD s VDD d PULL1} B {g PD s PULL1 d PULL2} C {g PD s PULL2 d PULL3} E {g PD s PULL3 d PULL4}} -rail VDD]
-set rows(pull_b) [lp::device_row lp_row_bias_pull_b p 0.42 20 DABD \
-    {A {g PD s PULL4 d PULL5} B {g PD s PULL5 d PULL6}} -rail PULL4]
-set rows(pull_c) [lp::device_row lp_row_bias_pull_c p 0.42 20 DABD \
-    {A {g PD s PULL6 d PULL7} B {g PD s PULL7 d SU}} -rail PULL6]
+set rows(pull_a) [lp::device_row lp_row_bias_pull_a p 0.42 20 ABCE \
+    {A {g PD s VDD d PULL1} B {g PD s PULL1 d PULL2} C {g PD s PULL2 d PULL3} E {g PD s PULL3 d PULL4}} -ends bare]
+set rows(pull_b) [lp::device_row lp_row_bias_pull_b p 0.42 20 AB \
+    {A {g PD s PULL4 d PULL5} B {g PD s PULL5 d PULL6}} -above {PULL4 PULL5 PULL6} -ends bare]
+set rows(pull_c) [lp::device_row lp_row_bias_pull_c p 0.42 20 AB \
+    {A {g PD s PULL6 d PULL7} B {g PD s PULL7 d SU}} -above {SU PULL7 PULL6} -ends bare]
 
 lp::start_cell $top
 
@@ -64,6 +65,15 @@ lp::place $top lp_res_bias $res_x $res_y
 load $top -silent
 set res_right [expr {$res_x + $rx2}]
 
+proc port_x {net} {
+    lassign [dict get $::strings ports $net] x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2 + $::res_x}]
+}
+proc port_y {net} {
+    lassign [dict get $::strings ports $net] x1 y1 x2 y2
+    return [expr {($y1 + $y2) / 2 + $::res_y}]
+}
+
 # NMOS RING
 # The rows sit 0.2 um below and above the hole and 0.4 um from its left side.
 # Resistor poly keeps 0.48 um from the tap, so the right side stands 0.5 um off.
@@ -75,9 +85,11 @@ lassign [dict get $ring_n outer] nx1 ny1 nx2 ny2
 lassign [dict get $ring_n hole] nh1 nh2 nh3 nh4
 
 # PMOS PLACES
-# The pull-up rows set the width. The n-tap must keep 0.76 um from the NMOS ring's
-# p-tap, and the rows sit 0.35 um inside a ring of 0.5 um. The n-well's left edge is
-# set level with the thick-oxide marker round the NMOS ring, 0.185 um outside its tap.
+# The cascode row stands right of the pull-up rows and reaches over the RP port of the
+# resistor array, so that RP drops straight onto it. The n-tap must keep 0.76 um from
+# the NMOS ring's p-tap, and the rows sit 0.35 um inside a ring of 0.5 um. The n-well's
+# left edge is set level with the thick-oxide marker round the NMOS ring, 0.185 um
+# outside its tap.
 set clear_p 70
 set tap_p 100
 set well 66
@@ -85,14 +97,14 @@ set p_left [expr {$nx1 - 37 + $well + $tap_p + $clear_p}]
 set p_bottom [expr {$ny2 + 160 + $tap_p + $stacked}]
 bias::put mirror_p [expr {$p_left + 764}] $p_bottom
 bias::put clamps_p [expr {[bias::right mirror_p] + 100}] $p_bottom
-set pull_width [bias::width pull_a]
-bias::put cascode_p [expr {$p_left + $pull_width - [bias::width cascode_p]}] $p_bottom
 bias::put pull_b $p_left [expr {[bias::top mirror_p] + $stacked}]
-bias::put pull_c $p_left [expr {[bias::top pull_b] + $stacked}]
-bias::put pull_a $p_left [expr {max([bias::top pull_c], [bias::top cascode_p]) + $stacked}]
+bias::put pull_c [expr {[bias::right pull_b] + $gap}] [expr {[bias::top mirror_p] + $stacked}]
+bias::put pull_a $p_left [expr {[bias::top pull_b] + $stacked}]
+set p_right [expr {max([port_x RP] + 80, [bias::right pull_c] + $gap + [bias::width cascode_p])}]
+bias::put cascode_p [expr {$p_right - [bias::width cascode_p]}] $p_bottom
 set ring_p [lp::guard_ring lp_ring_bias_p nwell [lp::um [expr {$p_left - $clear_p}]] \
-    [lp::um [expr {$p_bottom - $stacked}]] [lp::um [expr {$p_left + $pull_width + $clear_p}]] \
-    [lp::um [expr {[bias::top pull_a] + $stacked}]] -net VDD -tap [lp::um $tap_p]]
+    [lp::um [expr {$p_bottom - $stacked}]] [lp::um [expr {$p_right + $clear_p}]] \
+    [lp::um [expr {max([bias::top pull_a], [bias::top cascode_p]) + $stacked}]] -net VDD -tap [lp::um $tap_p]]
 lp::place $top lp_ring_bias_p 0 0
 load $top -silent
 lassign [dict get $ring_p outer] px1 py1 px2 py2
@@ -106,14 +118,6 @@ set ring_n_low [expr {($ny1 + $nh2) / 2}]
 set ring_p_low [expr {($py1 + [lindex [dict get $ring_p hole] 1]) / 2}]
 set top_edge [expr {$py2 + $well}]
 set pin_end [expr {$top_edge - 50}]
-proc port_x {net} {
-    lassign [dict get $::strings ports $net] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2 + $::res_x}]
-}
-proc port_y {net} {
-    lassign [dict get $::strings ports $net] x1 y1 x2 y2
-    return [expr {($y1 + $y2) / 2 + $::res_y}]
-}
 set bus_rs [expr {[lindex [bias::track xn RS] 2] + 180}]
 set bus_pdb [expr {$bus_rs + 160}]
 set bus_rn [expr {$bus_rs + 320}]
@@ -135,7 +139,7 @@ bias::drop SU 13870 [list row:clamps_n row:inject via:$bus_su row:pull_c]
 bias::drop SU 16714 [list via:$bus_su row:copies]
 bias::bus SU $bus_su 13870 16714
 
-bias::drop PD 14676 [list row:clamps_n row:clamps_p row:pull_b row:pull_c row:pull_a to:$pin_end]
+bias::drop PD 14676 [list row:clamps_n row:clamps_p row:pull_c row:pull_a to:$pin_end]
 
 bias::drop PDB 14836 [list row:clamps_n via:$bus_pdb row:clamps_p]
 bias::drop PDB 11800 [list row:switch via:$bus_pdb]
@@ -159,8 +163,11 @@ bias::bus RM $bus_rm 11960 [port_x RM]
 
 bias::drop RP [port_x RP] [list m1:[port_y RP] row:cascode_p]
 
-bias::drop PULL4 16200 {row:pull_a row:pull_b}
-bias::drop PULL6 10000 {row:pull_b row:pull_c}
+bias::drop PULL4 4000 {row:pull_a row:pull_b}
+foreach net {PD PULL6} {
+    lassign [bias::track pull_b $net] x1 x2 y
+    bias::paint m1 $net $x2 [expr {$y - 30}] [lindex [bias::track pull_c $net] 0] [expr {$y + 30}]
+}
 
 foreach net {IOTA ICMP IRET} x {2000 2160 2320} {
     bias::drop $net $x [list row:mirror_p to:$pin_end]
@@ -173,7 +180,7 @@ bias::drop VDD 15160 [list row:clamps_p m1:$ring_p_low]
 bias::drop VDD [port_x VDD] [list m1:[port_y VDD] m1:$ring_p_low]
 
 # Rails reach the rings on metal1 where nothing lies between.
-foreach {name net sides} {switch VSS left pull_a VDD both mirror_p VDD left cascode_p VDD right} {
+foreach {name net sides} {switch VSS left pull_a VDD left mirror_p VDD left cascode_p VDD right} {
     lassign [bias::track $name $net] x1 x2 y
     set span [list [expr {$y - 30}] [expr {$y + 30}]]
     lp::tie_to_ring [expr {$net eq "VSS" ? $ring_n : $ring_p}] $span $x1 $x2 $sides
