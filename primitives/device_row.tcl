@@ -8,12 +8,13 @@ source [file join [file dirname [info script]] lib.tcl]
 # Neighbouring fingers that share no net get a break in the diffusion.
 #
 # With -ends bare a pattern may start and end on a device, for fingers that match
-# nothing.
+# nothing. A net listed in -inner joins two neighbouring fingers in the diffusion alone,
+# as inside a series stack, and gets no contact or track.
 #
 # Returns a dict with the cell, its box, the diffusion box and {net {y1 y2}} of the
 # tracks, all in internal units (5 nm).
 proc lp::device_row {cell type w l pattern nets args} {
-    set opt [lp::options {rail "" below {} above {} ends dummy} $args]
+    set opt [lp::options {rail "" below {} above {} ends dummy inner {}} $args]
     lp::check_cell cell $cell lp_row_
     lp::check_type type $type
     set width [lp::check_width w $w]
@@ -21,11 +22,11 @@ proc lp::device_row {cell type w l pattern nets args} {
     set rail [dict get $opt rail]
 
     # PATTERN
-    set ends [dict get $opt ends]
-    if {$ends ni {dummy bare}} {
-        lp::refuse ends $ends "ends is dummy or bare"
+    set outer [dict get $opt ends]
+    if {$outer ni {dummy bare}} {
+        lp::refuse ends $outer "ends is dummy or bare"
     }
-    lp::check_pattern $pattern $nets finger {g s d} $ends
+    lp::check_pattern $pattern $nets finger {g s d} $outer
     if {[string first D $pattern] >= 0 && $rail eq ""} {
         lp::refuse rail $rail "dummy fingers need a rail net"
     }
@@ -55,6 +56,12 @@ proc lp::device_row {cell type w l pattern nets args} {
     # TRACKS
     set below [dict get $opt below]
     set above [dict get $opt above]
+    set inner [dict get $opt inner]
+    foreach net $inner {
+        if {$net in $gates || $net in $below || $net in $above} {
+            lp::refuse inner $inner "net $net needs a track"
+        }
+    }
     foreach net $gates {
         if {$net ni $below && $net ni $above} {
             lappend below $net
@@ -62,7 +69,7 @@ proc lp::device_row {cell type w l pattern nets args} {
     }
     foreach pair $chosen {
         foreach net $pair {
-            if {$net ni $below && $net ni $above} {
+            if {$net ni $below && $net ni $above && $net ni $inner} {
                 lappend above $net
             }
         }
@@ -107,6 +114,7 @@ proc lp::device_row {cell type w l pattern nets args} {
     set x 0
     set start 0
     set previous ""
+    set shared {}
     foreach pair $chosen gate $gates {
         lassign $pair left right
         if {$previous ne "" && $previous ne $left} {
@@ -114,6 +122,9 @@ proc lp::device_row {cell type w l pattern nets args} {
             lappend islands [list $start [expr {$x + $sd}]]
             set x [expr {$x + $sd + $gap}]
             set start $x
+        }
+        if {$previous eq $left} {
+            lappend shared $left
         }
         lappend strips [list $x $left]
         set x [expr {$x + $sd}]
@@ -124,6 +135,11 @@ proc lp::device_row {cell type w l pattern nets args} {
     lappend strips [list $x $previous]
     set x_end [expr {$x + $sd}]
     lappend islands [list $start $x_end]
+    foreach net $inner {
+        if {[llength [lsearch -all -index 1 $strips $net]] != 1 || $net ni $shared} {
+            lp::refuse inner $inner "net $net is not one strip shared by two fingers"
+        }
+    }
 
     if {$type eq "n"} {
         set diffusion mvndiff
@@ -153,6 +169,9 @@ proc lp::device_row {cell type w l pattern nets args} {
     # SOURCE AND DRAIN STRIPS
     foreach strip $strips {
         lassign $strip sx net
+        if {$net in $inner} {
+            continue
+        }
         set cx [expr {$sx + $sd / 2}]
         lp::paint_box $contact [expr {$cx - 17}] 12 [expr {$cx + 17}] [expr {$width - 12}]
         lassign [dict get $tracks $net] t1 t2

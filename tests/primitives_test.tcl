@@ -107,6 +107,22 @@ test row-ends-bare {bare ends take a pattern with no dummy and need no rail} -bo
     list [dict get $found fingers] [dict get $found breaks]
 } -result {2 0}
 
+test row-inner-gate {an inner net that is also a gate} -body {
+    row p 0.42 20 AB {A {g G s S d X} B {g G s X d Y}} -ends bare -inner {G}
+} -returnCodes error -match glob -result {parameter inner: net G needs a track*}
+
+test row-inner-end {an inner net on the end strip of a row} -body {
+    row p 0.42 20 AB {A {g G s S d X} B {g G s X d Y}} -ends bare -inner {Y}
+} -returnCodes error -match glob -result {parameter inner: net Y is not one strip shared by two fingers*}
+
+test row-inner-stack {an inner net of a stack has no track and lowers the row by one pitch} -body {
+    set stack {A {g G s S d X} B {g G s X d Y}}
+    set tracked [row p 0.42 20 AB $stack -ends bare]
+    set found [row p 0.42 20 AB $stack -ends bare -inner {X}]
+    list [dict keys [dict get $found tracks]] \
+        [expr {[lindex [dict get $tracked box] 3] - [lindex [dict get $found box] 3]}]
+} -result {{G S Y} 120}
+
 test row-pattern-letter {a letter with no nets} -body {
     row n 1 1 DABD $one -rail S
 } -returnCodes error -match glob -result {parameter pattern: letter B has no entry*}

@@ -28,8 +28,8 @@ set strings [lp::res_array lp_res_bias 0.35 18.5 D[string repeat C 3][string rep
 # PMOS ROWS
 # The pull-up chain is split over one row of four and two rows of two, which stand side
 # by side over the output mirror. The chain carries a start-up current that matches
-# nothing, so its rows have no dummies. PULL6 is the top track of both short rows, which
-# are then joined on metal1 across the gap between them.
+# nothing, so its rows have no dummies, and the nodes inside each row have no contact.
+# PULL6 is the top track of both short rows, which are joined on metal1 across the gap.
 set outputs {A {g PB s VDD d IOTA} B {g PB s VDD d ICMP} C {g PB s VDD d NB} E {g PB s VDD d PB}
     F {g PB s VDD d IRET} G {g PB s VDD d VCN}}
 set rows(mirror_p) [lp::device_row lp_row_bias_mirror_p p 4 8 DABCEFGD $outputs -rail VDD]
@@ -37,11 +37,12 @@ set rows(cascode_p) [lp::device_row lp_row_bias_cascode_p p 12 8 DAAD {A {g VCP 
 set rows(clamps_p) [lp::device_row lp_row_bias_clamps_p p 1 1 DIOVD \
     {I {g PD s VDD d PDB} O {g PDB s VDD d PB} V {g PDB s VDD d VCP}} -rail VDD]
 set rows(pull_a) [lp::device_row lp_row_bias_pull_a p 0.42 20 ABCE \
-    {A {g PD s VDD d PULL1} B {g PD s PULL1 d PULL2} C {g PD s PULL2 d PULL3} E {g PD s PULL3 d PULL4}} -ends bare]
+    {A {g PD s VDD d PULL1} B {g PD s PULL1 d PULL2} C {g PD s PULL2 d PULL3} E {g PD s PULL3 d PULL4}} \
+    -ends bare -inner {PULL1 PULL2 PULL3}]
 set rows(pull_b) [lp::device_row lp_row_bias_pull_b p 0.42 20 AB \
-    {A {g PD s PULL4 d PULL5} B {g PD s PULL5 d PULL6}} -above {PULL4 PULL5 PULL6} -ends bare]
+    {A {g PD s PULL4 d PULL5} B {g PD s PULL5 d PULL6}} -above {PULL4 PULL6} -ends bare -inner {PULL5}]
 set rows(pull_c) [lp::device_row lp_row_bias_pull_c p 0.42 20 AB \
-    {A {g PD s PULL6 d PULL7} B {g PD s PULL7 d SU}} -above {SU PULL7 PULL6} -ends bare]
+    {A {g PD s PULL6 d PULL7} B {g PD s PULL7 d SU}} -above {SU PULL6} -ends bare -inner {PULL7}]
 
 lp::start_cell $top
 
