@@ -49,8 +49,10 @@ lp::start_cell $top
 # NMOS PLACES
 # Rows are placed by the lower left corner of their box. Coordinates are internal
 # units (5 nm) with the NMOS rows' lower left corner at the origin. Stacked rows keep
-# 0.2 um between their outer tracks, which clears the local interconnect rule.
-set gap 200
+# 0.2 um between their outer tracks, which clears the local interconnect rule. Rows
+# side by side keep 0.5 um, and the resistor array twice that, since its implant must
+# keep 0.585 um from the MV N+ devices.
+set gap 100
 set stacked 40
 bias::put switch 0 0
 bias::put cascode_n 0 [expr {[bias::top switch] + $stacked}]
@@ -60,7 +62,7 @@ bias::put inject $middle [expr {[bias::top clamps_n] + $stacked}]
 bias::put copies [expr {$middle + [bias::width xn] - [bias::width copies]}] 0
 bias::put xn $middle [expr {[bias::top copies] + $stacked}]
 lassign [dict get $strings outer] rx1 ry1 rx2 ry2
-set res_x [expr {[bias::right xn] + $gap}]
+set res_x [expr {[bias::right xn] + 2 * $gap}]
 set res_y [expr {[bias::top xn] - $ry2}]
 lp::place $top lp_res_bias $res_x $res_y
 load $top -silent
