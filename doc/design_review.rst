@@ -158,7 +158,9 @@ simulation. Each held for the plan as written.
      - Fixed on the schematic. The ``bias`` cell and ``benches/startup.sp`` meet rows
        ``startup``, ``startup_current`` and ``startup_release`` at every corner, and the
        fault ``startup_removed`` (start-up device disconnected) fails ``startup`` at both
-       cold corners. The rows stay pending until the bias has a layout.
+       cold corners. On the extracted bias layout the rows hold at every corner, and
+       the layout fault ``startup_removed_layout`` fails ``startup`` and
+       ``startup_release``.
    * - 6.2
      - The copy mismatch was budgeted with the g_m/I_D of 27 C. At -40 C (21 to 23 per
        volt) the negative path's sigma rises to 0.89 % to 0.97 %, so 3 sigma plus

@@ -103,11 +103,52 @@ The start-up bench ramps VDD in 10 us and in 10 ms and measures the current that
 bias sources into the OTA's diode 1 ms after the ramp ends. It divides that by the
 current of a separate operating point started in the conducting state, and that current
 is held to 0.7 uA to 1.3 uA by a row of its own, so a reference stuck near zero fails
-both rows. Release from power-down is run the same way. The fault `startup_removed` moves
-the start-up device's drain to VSS, and the start-up row then fails at ss_cold and
-fs_cold (ratio near 3e-6) and at release at tt, ss_cold and fs_cold. With that fault
-the reference still starts by itself on the 10 ms ramp at every corner, and on the 10 us
-ramp at the hot corners.
+both rows. Release from power-down is run the same way.
+
+### Bias layout
+
+`blocks/bias/layout.tcl` draws the cell from device rows and one resistor array. The NMOS
+rows and the array share a p-tap ring along the bottom, and the PMOS rows sit in an
+n-well ring above it. The box is 121.1 x 44.4 um (5,376 um2), against the floorplan's
+estimate of 120 x 36 um. The schematic holds 1,445 um2 of gate and resistor body, so the
+fill is 0.27.
+
+| Ring | Rows, left to right |
+|---|---|
+| p-tap | switch under the VCN replica cascodes, clamps and start-up device under the reference row beside the XSENSE and XSINKP copies, resistor array |
+| n-well | output mirror with the pull-up chain above it, PMOS clamps, VCP replica cascodes |
+
+The reference row holds XN1 between four XN2 fingers on each side. The array holds the
+three strings (RC, RN and RP) in one row of strips with shared joint rows at its ends.
+The pull-up chain matches nothing, so its rows have no dummies and the nodes inside each
+stack have no contact (`-ends bare` and `-inner`). The height is set by the array, 25.3 um
+of 0.35/18.5 um strips with their contact heads and joint rows, and in the n-well ring by
+the output mirror with two pull-up rows above it, which is as tall as the 12/8 um VCP
+cascodes beside it. A box 36 um high would need shorter strips, which add contact
+resistance to the reference loop, or a refolded VCN replica.
+
+The startup bench gives the same figures on the extracted cell and on the schematic to
+five digits at every corner (`signoff sim signoff/potentiostat.toml startup`, with and
+without `--schematic`).
+
+| Row | Limit | Extracted, worst | Where |
+|---|---|---|---|
+| start-up ratio, both ramps | at least 0.9 | 0.99999 | ff_hot |
+| conducting reference current | 0.7 uA to 1.3 uA | 0.801 uA (1.138 uA at most) | ss_cold (ff_hot) |
+| release from power-down | at least 0.9 | 0.99999 | sf_hot |
+
+The conducting current agrees with a hand estimate. Each 0.35/18.5 um strip is about
+21.2 kOhm with its contact, and the switch carries about a third of the loop, so the loop
+is near 95 kOhm. In weak inversion the reference drops n V_T ln 8, about 73 mV at 27 C
+with n = 1.35, which gives 0.76 uA. The devices run in moderate inversion, where the drop is larger, and
+the bench gives 0.98 uA at tt.
+
+The fault `startup_removed_layout` draws the start-up device's drain on VSS in the
+layout. On the extracted cell the start-up row then fails at ss_cold and fs_cold (ratio
+near 3e-6) and the release row at tt, ss_cold and fs_cold. Each row has its own fault
+entry. With that fault the reference still starts by itself on the 10 ms ramp at every
+corner, and on the 10 us ramp at tt and the hot corners. The schematic form of the fault
+was dropped, since a row held on an extracted cell no longer reads the schematic.
 
 ## Comparator
 

@@ -19,6 +19,12 @@ A pattern made of `AABBBBAA` groups has the rail on every outer strip, so its du
 the row with no break. The cascode rows have breaks between every pair of devices, since
 two cascodes share no net.
 
+Two options serve devices that match nothing, such as a start-up pull-up chain. With
+`-ends bare` a pattern may start and end on a device, and the row needs no rail. A net
+listed in `-inner` joins two neighbouring fingers in the diffusion alone, as the nodes
+inside a series stack do, and gets neither contact nor track. The generator refuses an
+inner net that is a gate or that is not exactly one shared strip.
+
 ## Guard ring
 
 `lp::guard_ring` draws a closed tap ring of 0.6 um around a hole, with contacts, local
@@ -54,6 +60,11 @@ pattern order (`-join series`) or all joined at both ends (`-join parallel`). Ea
 has one metal1 row at each end for its joints and ports, and local interconnect columns
 reach them from the strip ends. Magic extracts a strip 0.16 um longer than its drawn body,
 so the body is drawn that much shorter than the model length asked for.
+
+A block can hold the array in a ring of its own. With `-ring 0` no ring is drawn, and the
+block ties the two rail rows to its ring. With `-rows shared` every letter shares one
+metal1 row at each end, which needs each letter's strips side by side, and a port is a
+stub over its own strip end.
 
 ## Parameter checks
 
