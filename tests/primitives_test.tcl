@@ -98,6 +98,31 @@ test row-pattern-no-dummy {a pattern without a dummy at its start} -body {
     row n 1 1 AD $one -rail S
 } -returnCodes error -match glob -result {parameter pattern: a pattern starts and ends with a dummy*}
 
+test row-ends-name {an ends option that is neither dummy nor bare} -body {
+    row n 1 1 DAD $one -rail S -ends open
+} -returnCodes error -match glob -result {parameter ends: ends is dummy or bare*}
+
+test row-ends-bare {bare ends take a pattern with no dummy and need no rail} -body {
+    set found [row p 0.42 20 AB {A {g G s S d X} B {g G s X d Y}} -ends bare]
+    list [dict get $found fingers] [dict get $found breaks]
+} -result {2 0}
+
+test row-inner-gate {an inner net that is also a gate} -body {
+    row p 0.42 20 AB {A {g G s S d X} B {g G s X d Y}} -ends bare -inner {G}
+} -returnCodes error -match glob -result {parameter inner: net G needs a track*}
+
+test row-inner-end {an inner net on the end strip of a row} -body {
+    row p 0.42 20 AB {A {g G s S d X} B {g G s X d Y}} -ends bare -inner {Y}
+} -returnCodes error -match glob -result {parameter inner: net Y is not one strip shared by two fingers*}
+
+test row-inner-stack {an inner net of a stack has no track and lowers the row by one pitch} -body {
+    set stack {A {g G s S d X} B {g G s X d Y}}
+    set tracked [row p 0.42 20 AB $stack -ends bare]
+    set found [row p 0.42 20 AB $stack -ends bare -inner {X}]
+    list [dict keys [dict get $found tracks]] \
+        [expr {[lindex [dict get $tracked box] 3] - [lindex [dict get $found box] 3]}]
+} -result {{G S Y} 120}
+
 test row-pattern-letter {a letter with no nets} -body {
     row n 1 1 DABD $one -rail S
 } -returnCodes error -match glob -result {parameter pattern: letter B has no entry*}
@@ -357,6 +382,38 @@ test res-parallel {parallel strips have their n end at the top} -body {
     set found [resistors 0.35 2 DABABD $halves -join parallel]
     expr {[lindex [dict get $found ports A2] 1] > 0}
 } -result 1
+
+test res-ring-flag {a ring option that is neither 0 nor 1} -body {
+    resistors 0.35 10 DABD $halves -ring 2
+} -returnCodes error -match glob -result {parameter ring: ring is 0 or 1*}
+
+test res-ring-off {without a ring the outer box is the array's own} -body {
+    set before [llength [cellname list allcells]]
+    set found [resistors 0.35 10 DABD $halves -ring 0]
+    list [expr {[llength [cellname list allcells]] - $before}] [lindex [dict get $found outer] 0] \
+        [llength [dict get $found rails]]
+} -result {1 0 2}
+
+test res-ring-on {with a ring the outer box reaches past the strips} -body {
+    set found [resistors 0.35 10 DABD $halves -ring 1]
+    expr {[lindex [dict get $found outer] 0] < 0}
+} -result 1
+
+test res-rows-name {a row option that is neither letter nor shared} -body {
+    resistors 0.35 10 DAABBD $halves -rows both
+} -returnCodes error -match glob -result {parameter rows: rows is letter or shared*}
+
+test res-rows-apart {shared rows with a letter's strips apart} -body {
+    resistors 0.35 10 DAABBAD $halves -rows shared
+} -returnCodes error -match glob -result {parameter pattern: shared rows need the strips of A side by side*}
+
+test res-rows-shared {shared rows leave two rows at each end and ports over their strips} -body {
+    set letter [resistors 0.35 10 DAABBD $halves]
+    set found [resistors 0.35 10 DAABBD $halves -rows shared]
+    set height [expr {[lindex [dict get $letter outer] 3] - [lindex [dict get $letter outer] 1] - \
+        [lindex [dict get $found outer] 3] + [lindex [dict get $found outer] 1]}]
+    list $height [dict get $found ports A1] [dict get $found ports B2]
+} -result {240 {166 -572 236 -512} {664 -572 734 -512}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
