@@ -9,12 +9,15 @@ source [file join [file dirname [info script]] lib.tcl]
 #
 # With -ends bare a pattern may start and end on a device, for fingers that match
 # nothing. A net listed in -inner joins two neighbouring fingers in the diffusion alone,
-# as inside a series stack, and gets no contact or track.
+# as inside a series stack, and gets no contact or track. A net given a level in -levels,
+# as {net level ...}, gets its track on that level above the row (0 nearest the
+# diffusion) and only from its first strip to its last, so that nets which do not
+# overlap can share a level; the other tracks above lie on the levels over these.
 #
-# Returns a dict with the cell, its box, the diffusion box and {net {y1 y2}} of the
-# tracks, all in internal units (5 nm).
+# Returns a dict with the cell, its box, the diffusion box, {net {y1 y2}} of the
+# tracks and {net {x1 x2}} of their spans, all in internal units (5 nm).
 proc lp::device_row {cell type w l pattern nets args} {
-    set opt [lp::options {rail "" below {} above {} ends dummy inner {}} $args]
+    set opt [lp::options {rail "" below {} above {} ends dummy inner {} levels {}} $args]
     lp::check_cell cell $cell lp_row_
     lp::check_type type $type
     set width [lp::check_width w $w]
@@ -84,6 +87,18 @@ proc lp::device_row {cell type w l pattern nets args} {
             lp::refuse below $below "net $net is both below and above"
         }
     }
+    set levels [dict get $opt levels]
+    if {[llength $levels] % 2} {
+        lp::refuse levels $levels "levels is a dict of net and level"
+    }
+    set first_free 0
+    dict for {net level} $levels {
+        if {$net ni $above} {
+            lp::refuse levels $levels "net $net has no track above the row"
+        }
+        lp::check_count levels $level 0 100
+        set first_free [expr {max($first_free, $level + 1)}]
+    }
 
     set sd 58           ;# source/drain strip: 0.17 um contact and 0.06 um to each gate
     set gap 60          ;# diffusion break
@@ -99,11 +114,15 @@ proc lp::device_row {cell type w l pattern nets args} {
         dict set tracks $net [list [expr {$top - $track}] $top]
         incr k
     }
-    set k 0
+    set k $first_free
     foreach net $above {
-        set bottom [expr {$y_above + $pitch * $k}]
+        if {[dict exists $levels $net]} {
+            set bottom [expr {$y_above + $pitch * [dict get $levels $net]}]
+        } else {
+            set bottom [expr {$y_above + $pitch * $k}]
+            incr k
+        }
         dict set tracks $net [list $bottom [expr {$bottom + $track}]]
-        incr k
     }
 
     # FINGER PLACES
@@ -138,6 +157,26 @@ proc lp::device_row {cell type w l pattern nets args} {
     foreach net $inner {
         if {[llength [lsearch -all -index 1 $strips $net]] != 1 || $net ni $shared} {
             lp::refuse inner $inner "net $net is not one strip shared by two fingers"
+        }
+    }
+
+    # TRACK SPANS
+    # Tracks on one level keep the 0.14 um metal1 spacing.
+    set spans {}
+    dict for {net span} $tracks {
+        dict set spans $net [list 0 $x_end]
+    }
+    dict for {net level} $levels {
+        set xs [lmap strip [lsearch -all -inline -exact -index 1 $strips $net] {lindex $strip 0}]
+        dict set spans $net [list [tcl::mathfunc::min {*}$xs] [expr {[tcl::mathfunc::max {*}$xs] + $sd}]]
+    }
+    dict for {net level} $levels {
+        lassign [dict get $spans $net] a1 a2
+        dict for {other other_level} $levels {
+            lassign [dict get $spans $other] b1 b2
+            if {$other ne $net && $other_level == $level && $a1 < $b2 + 28 && $b1 < $a2 + 28} {
+                lp::refuse levels $levels "nets $net and $other overlap on level $level"
+            }
         }
     }
 
@@ -186,17 +225,18 @@ proc lp::device_row {cell type w l pattern nets args} {
     # TRACKS
     dict for {net span} $tracks {
         lassign $span t1 t2
-        lp::paint_box m1 0 $t1 $x_end $t2
-        lp::label_box $net m1 0 $t1 $x_end $t2
+        lassign [dict get $spans $net] s1 s2
+        lp::paint_box m1 $s1 $t1 $s2 $t2
+        lp::label_box $net m1 $s1 $t1 $s2 $t2
     }
 
     set y_low [lindex [dict get $tracks [lindex $below end]] 0]
     set y_high [expr {$width + $endcap}]
-    if {[llength $above]} {
-        set y_high [lindex [dict get $tracks [lindex $above end]] 1]
+    foreach net $above {
+        set y_high [expr {max($y_high, [lindex [dict get $tracks $net] 1])}]
     }
     return [dict create cell $cell type $type box [list 0 $y_low $x_end $y_high] \
-        diffusion [list 0 0 $x_end $width] tracks $tracks below $below above $above \
+        diffusion [list 0 0 $x_end $width] tracks $tracks spans $spans below $below above $above \
         fingers [llength $fingers] breaks [expr {[llength $islands] - 1}]]
 }
 

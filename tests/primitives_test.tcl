@@ -123,6 +123,22 @@ test row-inner-stack {an inner net of a stack has no track and lowers the row by
         [expr {[lindex [dict get $tracked box] 3] - [lindex [dict get $found box] 3]}]
 } -result {{G S Y} 120}
 
+test row-levels-share {end nets of a stack share level 0, which lowers the row by one pitch} -body {
+    set stack {A {g G s S d X} B {g G s X d Y} C {g G s Y d Z}}
+    set tracked [row p 0.42 1 ABC $stack -ends bare]
+    set found [row p 0.42 1 ABC $stack -ends bare -levels {S 0 Z 0}]
+    list [dict get $found spans S] [lindex [dict get $found tracks Z] 0] [lindex [dict get $found tracks X] 0] \
+        [expr {[lindex [dict get $tracked box] 3] - [lindex [dict get $found box] 3]}]
+} -result {{0 58} 150 270 120}
+
+test row-levels-overlap {two nets whose spans overlap on one level} -body {
+    row p 0.42 1 AB {A {g G s S d X} B {g G s X d S}} -ends bare -levels {S 0 X 0}
+} -returnCodes error -match glob -result {parameter levels: nets * overlap on level 0*}
+
+test row-levels-gate {a level for a gate net} -body {
+    row p 0.42 1 AB {A {g G s S d X} B {g G s X d Y}} -ends bare -levels {G 0}
+} -returnCodes error -match glob -result {parameter levels: net G has no track above the row*}
+
 test row-pattern-letter {a letter with no nets} -body {
     row n 1 1 DABD $one -rail S
 } -returnCodes error -match glob -result {parameter pattern: letter B has no entry*}

@@ -47,10 +47,19 @@ proc row_pattern {order} {
     return ${pattern}D
 }
 
+# CHANNEL LEVELS
+# Both rows face one channel of five track levels, counted up from the lower row. The
+# source and drain strips of the two rows stand 0.3 um apart in x, so a lower-row net
+# must lie below the upper-row net of each neighbouring strip, or their local
+# interconnect would meet. sa3 and sb3 have a strip in each row and are joined along
+# their level. XA and XB leave their strips for metal3.
+set lower_levels {sa1 0 sa2 0 sb1 1 sb2 1 sb3 1 sa3 2}
+set upper_levels {XB 1 sb3 1 sb5 2 sa3 2 sa5 3 sa4 3 XA 3 sb4 4}
+set top_level 4
 set lower [lp::device_row lp_row_retmirror_lower p 10 20 [row_pattern {A1 B1 B2 A2 B3 A3}] $segments \
-    -rail VDD -below {IN VDD} -above {sa1 sb1 sa2 sb2 sa3 sb3}]
+    -rail VDD -below {IN VDD} -levels $lower_levels]
 set upper [lp::device_row lp_row_retmirror_upper p 10 20 [row_pattern {B6 A6 A5 B5 A4 B4}] $segments \
-    -rail VDD -below {IN VDD} -above {sa4 XA sb4 sa5 XB sb5 sa3 sb3}]
+    -rail VDD -below {IN VDD} -levels [dict map {net level} $upper_levels {expr {$top_level - $level}}]]
 
 # CASCODES AND BIAS DEVICES
 set cascode [lp::device_row lp_row_retmirror_cascode p 8 4 DABD \
@@ -62,8 +71,8 @@ set sink [lp::device_row lp_row_retmirror_sink n 4 4 DNSD \
 
 # PLACES
 # The upper row is flipped, so the tracks of both rows meet in one channel and the
-# gate tracks face the ring. The outermost track of both rows is sb3, and the two lie
-# on one another. The diode row lies on the upper row's rail, whose track it shares.
+# gate tracks face the ring. The sb3 levels of both rows lie on one another. The
+# diode row lies on the upper row's rail, whose track it shares.
 set upper_width [lindex [dict get $upper box] 2]
 set lower_x [expr {($upper_width - [lindex [dict get $lower box] 2]) / 2}]
 set upper_y [expr {[lindex [dict get $lower tracks sb3] 0] + [lindex [dict get $upper tracks sb3] 1]}]
@@ -128,18 +137,20 @@ lp::tie_to_ring $cascode_ring [track $cascode VDD $cascode_y] $cascode_x [expr {
 lp::tie_to_ring $sink_ring [track $sink VSS $sink_y] $sink_x [expr {$sink_x + $sx2}]
 
 # ROW LINKS
-# Metal2 columns at the left end join the mirror gates and the middle of chain A.
-set column [expr {$lower_x + 90}]
-foreach net {IN sa3} {
-    lp::link [track $lower $net 0] [track $upper $net $upper_y 1] $column
-    incr column 120
+# A metal2 column at the left end joins the mirror gates. Metal1 along the channel
+# joins the sa3 and sb3 strips of the two rows.
+lp::link [track $lower IN 0] [track $upper IN $upper_y 1] [expr {$lower_x + 90}]
+foreach net {sa3 sb3} {
+    set y [middle [track $lower $net 0]]
+    lp::wire m1 [expr {$lower_x + [middle [dict get $lower spans $net]]}] $y \
+        [middle [dict get $upper spans $net]] $y
 }
 
 # BLOCK ROUTES
-# Each route leaves its row on metal3 at the row's right end and drops onto its
-# cascode or sink track from a metal4 column. The columns stand 1 um apart over
-# the cascode row, VCR nearest the mirror, so no metal3 leg passes under another
-# net's via pad.
+# XA and XB leave the channel on metal3 from their strips, and the other routes leave
+# their rows on metal3 at the right end. Each route drops onto its cascode or sink
+# track from a metal4 column. The columns stand 1 um apart over the cascode row, VCR
+# nearest the mirror, so no metal3 leg passes under another net's via pad.
 set tap_column [expr {$cascode_x + 300}]
 set columns [dict create VCR $tap_column IN [expr {$tap_column + 200}] \
     XA [expr {$tap_column + 400}] XB [expr {$tap_column + 600}]]
@@ -147,10 +158,11 @@ set start [expr {$upper_width - 200}]
 
 foreach net {XA XB} {
     set y [middle [track $upper $net $upper_y 1]]
+    set strip [middle [dict get $upper spans $net]]
     set x [dict get $columns $net]
     set target [middle [track $cascode $net $cascode_y]]
-    lp::stack $start $y m1 m3
-    lp::route [list $start $y $x $y $x $target]
+    lp::stack $strip $y m1 m3
+    lp::route [list $strip $y $x $y $x $target]
     lp::stack $x $target m1 m4
 }
 
