@@ -58,6 +58,28 @@ quarter to the mirror rows. The drawn mirror instances measure 10,519 um2 (`mirr
 and 10,415 um2 (`mirror_p`), against 4,000 um2 and 4,600 um2 in the plan's area table,
 so the core area row of 36,000 um2 is at risk before the floorplan is drawn.
 
+### Return mirror layout
+
+`blocks/return_mirror/layout.tcl` draws the cell from device rows. The two rows of 10/20 um
+segments and the 1/16 um diode share an n-well ring, the cascodes have an n-well ring of
+their own to its right, and the NMOS sinks a p-tap ring below that. Each row holds three
+segments of chain A and three of chain B, paired by segment number, so both chains share
+one centre in x and y.
+
+The upper row is flipped, so the source and drain tracks of both rows meet in one channel
+between the diffusions. Each series joint connects two strips a few fingers apart, so it
+is given a track level (`-levels`) and its track spans only those strips. The 13 nets of
+the channel then fit on five levels. A lower-row net must lie below the upper-row net of
+each neighbouring strip, since the strips of the two rows stand only 0.3 um apart. The
+sa3 and sb3 joints have a strip in each row and are joined along their level, and XA and
+XB leave their strips on metal3 for the cascodes.
+
+The box is 189.9 x 31.5 um (5,982 um2), against 189.9 x 36.3 um (6,893 um2) with one
+full-length track a net (`return_mirror.area_um2` of `signoff run signoff/potentiostat.toml
+--only drc,lvs,pex`). The width is set by the rows (168 um inside the ring) and the
+cascode column beside them. Five levels is the least for this segment order, since five
+tracks overlap under the B2 and A2 strips. The diode row adds 2.4 um above the upper row.
+
 ## OTA
 
 Each input pair takes 14 uA a device from a 28 uA tail, because the pairs give only

@@ -13,7 +13,8 @@ rail. Every other letter names a device by its gate, source and drain nets. Each
 turned source-left or drain-left so that neighbours share a strip where they can, and a
 diffusion break is drawn wherever they share no net. Gates are contacted below the
 diffusion, and source and drain strips rise in local interconnect. Every net gets one
-metal1 track across the full row, gate nets below and the rest above.
+metal1 track across the full row, gate nets below and the rest above, unless it is given
+a level.
 
 A pattern made of `AABBBBAA` groups has the rail on every outer strip, so its dummies join
 the row with no break. The cascode rows have breaks between every pair of devices, since
@@ -24,6 +25,14 @@ Two options serve devices that match nothing, such as a start-up pull-up chain. 
 listed in `-inner` joins two neighbouring fingers in the diffusion alone, as the nodes
 inside a series stack do, and gets neither contact nor track. The generator refuses an
 inner net that is a gate or that is not exactly one shared strip.
+
+With `-levels` a net above the row is put on a numbered track level (0 nearest the
+diffusion), and its track runs only from its first strip to its last. Nets whose spans
+do not overlap can then share a level, which suits the joints of series stacks, since
+each joins two strips a few fingers apart. The tracks of the other nets lie on the
+levels above. The generator refuses two nets closer than 0.14 um on one level and a level
+for a gate net. The row returns each track's span, so that a block can join or leave a
+short track where it ends.
 
 ## Guard ring
 
