@@ -78,7 +78,7 @@ The box is 189.9 x 31.5 um (5,982 um2), against 189.9 x 36.3 um (6,893 um2) with
 full-length track a net (`return_mirror.area_um2` of `signoff run signoff/potentiostat.toml
 --only drc,lvs,pex`). The width is set by the rows (168 um inside the ring) and the
 cascode column beside them. Five levels is the least for this segment order, since five
-tracks overlap under the B2 and A2 strips. The diode row adds 2.4 um above the upper row.
+metal1 tracks overlap at x = 103 um. The diode row adds 2.4 um above the upper row.
 
 ## OTA
 
