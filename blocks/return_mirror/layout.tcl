@@ -64,26 +64,21 @@ set upper [lp::device_row lp_row_retmirror_upper p 10 20 [row_pattern {B6 A6 A5 
 # CASCODES AND BIAS DEVICES
 set cascode [lp::device_row lp_row_retmirror_cascode p 8 4 DABD \
     {A {g VCR s XA d IN} B {g VCR s XB d OUT}} -rail VDD -below {VCR VDD} -above {XA XB IN OUT}]
-set diode [lp::device_row lp_row_retmirror_diode p 1 16 DPD {P {g VCR s VDD d VCR}} \
-    -rail VDD -below {VCR VDD}]
+set diode [lp::device_row lp_row_retmirror_diode p 1 16 P {P {g VCR s VDD d VCR}} \
+    -ends bare -below {VCR VDD}]
 set sink [lp::device_row lp_row_retmirror_sink n 4 4 DNSD \
     {N {g IB s VSS d IB} S {g IB s VSS d VCR}} -rail VSS -below {IB VSS} -above {VCR}]
 
 # PLACES
 # The upper row is flipped, so the tracks of both rows meet in one channel and the
-# gate tracks face the ring. The sb3 levels of both rows lie on one another. The
-# diode row lies on the upper row's rail, whose track it shares.
+# gate tracks face the ring. The sb3 levels of both rows lie on one another.
 set upper_width [lindex [dict get $upper box] 2]
 set lower_x [expr {($upper_width - [lindex [dict get $lower box] 2]) / 2}]
 set upper_y [expr {[lindex [dict get $lower tracks sb3] 0] + [lindex [dict get $upper tracks sb3] 1]}]
-set rail_high [lindex [dict get $upper tracks VDD] 1]
-set diode_x [expr {$upper_width - [lindex [dict get $diode box] 2]}]
-set diode_y [expr {$upper_y - $rail_high - [lindex [dict get $diode tracks VDD] 0]}]
 
 lp::start_cell return_mirror
 lp::place return_mirror lp_row_retmirror_lower $lower_x 0
 lp::place_flipped return_mirror lp_row_retmirror_upper 0 $upper_y
-lp::place return_mirror lp_row_retmirror_diode $diode_x $diode_y
 
 # MIRROR RING
 # inset is the step from a row's box to the outer edge of its ring. PMOS diffusion
@@ -93,23 +88,28 @@ set inset [expr {[lp::grid clearance $clearance] + 120}]
 set sink_clearance 0.4
 set sink_inset [expr {[lp::grid clearance $sink_clearance] + 120}]
 set mirror_box [list 0 [lindex [dict get $lower box] 1] $upper_width \
-    [expr {$diode_y + [lindex [dict get $diode box] 3]}]]
+    [expr {$upper_y - [lindex [dict get $upper box] 1]}]]
 set mirror_ring [lp::ring_around lp_ring_retmirror_mirror nwell $mirror_box $clearance -net VDD -tap 0.6]
 lp::place return_mirror lp_ring_retmirror_mirror 0 0
 lassign [dict get $mirror_ring outer] outer_x1 outer_y1 outer_x2 outer_y2
 
 # CASCODE RING
-# The cascode ring stands 0.3 um right of the mirror ring, in the same n-well, with
-# its top level with the mirror ring's. Magic refuses the two rings' contacts where
-# they would partly overlap, so the rings do not share a side.
+# The cascode ring stands 0.3 um right of the mirror ring, in the same n-well. Magic
+# refuses the two rings' contacts where they would partly overlap, so the rings do not
+# share a side. The cascode row stands low enough that the IN pin's metal3, level with
+# the upper row's IN track, passes 0.3 um over the via pad of the OUT pin. The diode
+# row hangs flipped under the cascode row, whose rail track it shares.
 set ring_gap 60
+set in_y [middle [track $upper IN $upper_y 1]]
 lassign [dict get $cascode box] cx1 cy1 cx2 cy2
 set cascode_x [expr {$outer_x2 + $ring_gap + $inset}]
-set cascode_y [expr {$outer_y2 - $inset - $cy2}]
+set cascode_y [expr {$in_y - 30 - 60 - 50 - [middle [dict get $cascode tracks OUT]]}]
+set diode_y [expr {$cascode_y + [lindex [dict get $cascode tracks VDD] 0] + [lindex [dict get $diode tracks VDD] 1]}]
 lp::place return_mirror lp_row_retmirror_cascode $cascode_x $cascode_y
+lp::place_flipped return_mirror lp_row_retmirror_diode $cascode_x $diode_y
 set cascode_ring [lp::ring_around lp_ring_retmirror_cascode nwell \
-    [list $cascode_x [expr {$cascode_y + $cy1}] [expr {$cascode_x + $cx2}] [expr {$cascode_y + $cy2}]] \
-    $clearance -net VDD -tap 0.6]
+    [list $cascode_x [expr {$diode_y - [lindex [dict get $diode box] 3]}] [expr {$cascode_x + $cx2}] \
+    [expr {$cascode_y + $cy2}]] $clearance -net VDD -tap 0.6]
 lp::place return_mirror lp_ring_retmirror_cascode 0 0
 
 # SINK RING
@@ -147,14 +147,13 @@ foreach net {sa3 sb3} {
 }
 
 # BLOCK ROUTES
-# XA and XB leave the channel on metal3 from their strips, and the other routes leave
-# their rows on metal3 at the right end. Each route drops onto its cascode or sink
-# track from a metal4 column. The columns stand 1 um apart over the cascode row, VCR
-# nearest the mirror, so no metal3 leg passes under another net's via pad.
-set tap_column [expr {$cascode_x + 300}]
-set columns [dict create VCR $tap_column IN [expr {$tap_column + 200}] \
-    XA [expr {$tap_column + 400}] XB [expr {$tap_column + 600}]]
-set start [expr {$upper_width - 200}]
+# XA and XB leave the channel on metal3 from their strips, and IN leaves the upper row
+# on metal3 at its right end. Each route drops onto its cascode track from a metal4
+# column. The columns stand 1 um apart over the cascode row, IN nearest the mirror, so
+# no metal3 leg passes under another net's via pad.
+set columns [dict create IN [expr {$cascode_x + 500}] XA [expr {$cascode_x + 700}] \
+    XB [expr {$cascode_x + 900}]]
+set start [expr {$upper_width - 100}]
 
 foreach net {XA XB} {
     set y [middle [track $upper $net $upper_y 1]]
@@ -169,25 +168,21 @@ foreach net {XA XB} {
 set y [middle [track $upper IN $upper_y 1]]
 set x [dict get $columns IN]
 set target [middle [track $cascode IN $cascode_y]]
-lp::stack [expr {$start + 100}] $y m1 m3
-lp::route [list [expr {$start + 100}] $y $x $y $x $target]
+lp::stack $start $y m1 m3
+lp::route [list $start $y $x $y $x $target]
 lp::stack $x $target m1 m4
 
-set y [middle [track $diode VCR $diode_y]]
-set x [dict get $columns VCR]
-set cascode_gate [middle [track $cascode VCR $cascode_y]]
-set sink_drain [middle [track $sink VCR $sink_y]]
-lp::stack [expr {$start - 100}] $y m1 m3
-lp::route [list [expr {$start - 100}] $y $x $y $x $sink_drain]
-lp::stack $x $cascode_gate m1 m4
-lp::stack $x $sink_drain m1 m4
+# VCR climbs on metal2 from the sink's drain to the diode and the cascode gates, right
+# of the metal4 columns, since XA and XB pass at the height of the cascode gate track.
+set column [expr {$cascode_x + 1300}]
+lp::link [track $sink VCR $sink_y] [track $diode VCR $diode_y 1] $column
+lp::link [track $diode VCR $diode_y 1] [track $cascode VCR $cascode_y] $column
 
 # PINS
 # IN, OUT and IB leave on metal3 at the right edge, clear of the rings. A wire
 # reaches half its width past its end point, so end points stop that short.
 set edge [expr {max([lindex [dict get $cascode_ring outer] 2] + 66, [lindex [dict get $sink_ring outer] 2])}]
 set end [expr {$edge - 30}]
-set in_y [middle [track $upper IN $upper_y 1]]
 lp::wire m3 [dict get $columns IN] $in_y $end $in_y
 set out_y [middle [track $cascode OUT $cascode_y]]
 lp::stack [expr {$cascode_x + $cx2 - 100}] $out_y m1 m3
