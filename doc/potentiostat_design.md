@@ -61,7 +61,7 @@ so the core area row of 36,000 um2 is at risk before the floorplan is drawn.
 ### Return mirror layout
 
 `blocks/return_mirror/layout.tcl` draws the cell from device rows. The two rows of 10/20 um
-segments and the 1/16 um diode share an n-well ring, the cascodes have an n-well ring of
+segments fill one n-well ring. The cascodes and the 1/16 um diode have an n-well ring of
 their own to its right, and the NMOS sinks a p-tap ring below that. Each row holds three
 segments of chain A and three of chain B, paired by segment number, so both chains share
 one centre in x and y.
@@ -74,11 +74,16 @@ each neighbouring strip, since the strips of the two rows stand only 0.3 um apar
 sa3 and sb3 joints have a strip in each row and are joined along their level, and XA and
 XB leave their strips on metal3 for the cascodes.
 
-The box is 189.9 x 31.5 um (5,982 um2), against 189.9 x 36.3 um (6,893 um2) with one
-full-length track a net (`return_mirror.area_um2` of `signoff run signoff/potentiostat.toml
---only drc,lvs,pex`). The width is set by the rows (168 um inside the ring) and the
-cascode column beside them. Five levels is the least for this segment order, since five
-metal1 tracks overlap at x = 103 um. The diode row adds 2.4 um above the upper row.
+The diode matches nothing, so it is drawn without dummies (`-ends bare`). At 16.6 um long
+it then fits under the cascode row, whose rail track it shares, instead of adding a
+2.4 um strip along the whole upper row. VCR climbs from the sink to the diode and the
+cascode gates on one metal2 column.
+
+The box is 189.9 x 29.1 um (5,518 um2), against 189.9 x 36.3 um (6,893 um2) with one
+full-length track a net and the diode above the upper row (`return_mirror.area_um2` of
+`signoff run signoff/potentiostat.toml --only drc,lvs,pex`). The width is set by the rows
+(168 um inside the ring) and the cascode column beside them. Five levels is the least for
+this segment order, since five metal1 tracks overlap at x = 103 um.
 
 ## OTA
 
