@@ -12,7 +12,7 @@ source [file join [file dirname [info script]] lib.tcl]
 # as inside a series stack, and gets no contact or track. A net given a level in -levels,
 # as {net level ...}, gets its track on that level above the row (0 nearest the
 # diffusion) and only from its first strip to its last, so that nets which do not
-# overlap can share a level; the other tracks above lie on the levels over these.
+# overlap can share a level. The other tracks above lie on the levels over these.
 #
 # Returns a dict with the cell, its box, the diffusion box, {net {y1 y2}} of the
 # tracks and {net {x1 x2}} of their spans, all in internal units (5 nm).
