@@ -203,8 +203,8 @@ IB flows into an NMOS diode of two 2/8 um units. One unit mirrors 0.5 uA into th
 two units in series sink 0.25 uA as the load of the second stage, and two more in series
 copy 0.25 uA for READY.
 
-The input pair is the `pair_n` instance unchanged, four 24/1.15 um fingers a device in its
-2 x 4 common-centroid form. VIN drives device A, whose drain is the first-stage output
+The input pair has the sizes of the `pair_n` instance, four 24/1.15 um fingers a device
+in its 2 x 4 common-centroid form (the layout splits them finer, see Layout). VIN drives device A, whose drain is the first-stage output
 FIRST. VCM drives device B into the diode of a 1:1 PMOS mirror of 4/20 um devices. FIRST
 drives a 1/5 um PMOS against the 0.25 uA sink, and that node (SECOND) drives an
 inverter of the `logic_inv` sizes onto CMP. CMP is therefore high while VIN is below VCM.
@@ -247,7 +247,7 @@ leakage, 0.6 nA at most (sf_hot).
 
 | Device | Size | Gate area | Reason |
 |---|---|---|---|
-| input pair | 4 x 24/1.15 um a device | 110 um2 a device | the `pair_n` instance, offset sigma near 1.1 mV |
+| input pair | 4 x 24/1.15 um a device | 110 um2 a device | the `pair_n` sizes, offset sigma near 1.1 mV |
 | load mirror | 4/20 um | 80 um2 a device | g_m/I_D of 7 per volt against 20 in the pair, so its mismatch adds about 0.7 mV |
 | IB diode, tail, sinks, copy | 2/8 um units | 16 um2 a unit | 0.5 uA tail and 0.25 uA branches from one unit size |
 | hysteresis stack | 6 x 1/18 um in series | 108 um2 | 14 nA from the IB gate without a separate reference |
@@ -349,15 +349,120 @@ to 0.52 uA (tt) and 0.61 uA (ss_cold) at 3.6 V.
 A run takes about 6 s of CPU, so the five corners and 90 samples cost about 10
 core-minutes.
 
+### Layout
+
+`blocks/comparator/layout.tcl` draws the cell from the primitives alone. The input pair
+is a `cc_pair` instance in its own p-tap ring at the bottom left. It holds the
+96/1.15 um of each device as sixteen 6 um fingers in the 2 x 16 common-centroid form,
+which keeps it no taller than the NMOS ring beside it. LVS merges these fingers, like
+the schematic's four 24 um fingers, into one device a side. The NMOS rows share one
+p-tap ring, and the PMOS rows one n-well ring that spans the whole cell above both.
+
+| Row | Devices | Pattern |
+|---|---|---|
+| units | IB diode and tail, 2/8 um | `DBTBD` |
+| sinks | second-stage sink and READY copy, two units in series each | `DVUCED` |
+| delay | READY delay gate, 10/10 um | `X`, bare |
+| hysteresis | the 1/18 um stack, two rows of three | `ABC`, bare |
+| small NMOS | inverter NMOS, power-down clamps, hysteresis switches | three short rows |
+| load | the 4/20 um mirror | `DABD` |
+| second stage | 1/5 um PMOS | `S`, bare |
+| READY chain | sixteen 0.42/20 um PMOS, four rows of four | `ABCE`, bare |
+| small PMOS | inverter PMOS, power-down devices | two short rows |
+
+The delay gate, the hysteresis stack, the second stage and the READY chain match
+nothing. Their rows therefore have bare ends with no dummies, and the nodes inside
+each stack have neither contact nor track (`-inner`). The unit mirror and the load keep
+full dummies.
+
+Every net runs on metal4 columns, with a via stack down to each track of the net that a
+column crosses. Metal3 lanes cross the middle of a row's diffusion, where no stack lies,
+or run along a track of their own net, to reach a column from a row it does not cross.
+VIN, VCM, IB and PD are metal4 pins on the bottom edge, CMP and READY metal4 pins on the
+top edge, and VSS and VDD the metal1 of the bottom and top ring sides.
+
+The box is 90.97 x 47.33 um (4,305 um2). It passes drc, lvs (52 devices, 8 ports) and
+pex (678 fF of wiring) in `signoff run signoff/potentiostat.toml --only drc,lvs,pex`.
+The 848 um2 of gate fill 0.20 of the box. That is 2.9 times the 1,500 um2 of the plan's
+area table, but the box is lower than the OTA's estimate in its shelf and narrow enough
+to keep that shelf inside the width of `path_pos`. With it `make floorplan` gives a core
+of 469.27 x 158.05 um (74,168 um2), against 477.13 x 158.05 um with the estimate of
+100 x 24 um.
+
+| Part | Row boxes (um2) |
+|---|---|
+| READY chain, four rows | 870 |
+| input pair with its ring | 670 |
+| load | 510 |
+| units and sinks | 430 |
+| hysteresis stack, two rows | 360 |
+| small rows | 140 |
+| delay gate | 120 |
+| rings, spacing and routing | 1,210 |
+
+A first drawing kept the pair's four 24 um fingers and full dummies on every row. It
+measured 123.22 x 62.40 um (7,688 um2), and its READY chain alone took 2,420 um2 in six
+rows.
+
+### Results after extraction
+
+Every figure below comes from `signoff sim signoff/potentiostat.toml comparator -j 1`,
+which simulates the netlist that signoff extracts from the layout, with the rows' own
+corners and samples. The schematic column is the same command with `--schematic`, and it
+repeats the tables above.
+
+| Figure | Limit | Extracted, worst | Where | Schematic, worst |
+|---|---|---|---|---|
+| trip_worst_mv | at most 20 | 4.11 | ff_hot | 4.00 |
+| trip_worst_mv, 30 samples at three corners | at most 20 | 6.08 | tt, sample 23 | 7.48 |
+| hysteresis_mv | 2 to 10 | 4.44 to 7.63 | ss_cold, ff_hot | 4.28 to 7.44 |
+| hysteresis_mv, 30 samples at three corners | 2 to 10 | 4.20 to 6.36 | ss_cold, tt | 4.12 to 6.18 |
+| delay_us | at most 5 | 1.86 | ff_hot | 0.74 |
+| ready_margin_us | above 0 | 4.45 | sf_hot | 3.35 |
+| ready_margin_us, 30 samples at three corners | above 0 | 4.39 | tt, sample 24 | 3.60 |
+| wrong_far, wrong_at_ready | 0 | 0 | every run | 0 |
+| ready_threshold_ua | recorded | 0.33 to 0.57 | sf_hot, fs_cold | 0.33 to 0.57 |
+| idd_ua | at most 3 | 1.86 | fs_cold | 1.86 |
+| idd_pd_na | at most 10 | 0.72 | sf_hot | 0.60 |
+
+With `--samples 0 --at ib=0.8u,1.14u` at all five corners:
+
+| Figure | Extracted, worst | Where | Schematic, worst |
+|---|---|---|---|
+| trip_worst_mv | 4.16 | ff_hot, 0.8 uA | 4.04 |
+| hysteresis_mv | 4.40 to 7.72 | fs_cold at 1.14 uA, ff_hot at 0.8 uA | 4.28 to 7.52 |
+| delay_us | 2.32 | ff_hot, 0.8 uA | 0.92 |
+| ready_margin_us | 3.75 | sf_hot, 1.14 uA | 2.74 |
+| idd_ua | 2.10 | fs_cold, 1.14 uA | 2.10 |
+
+The delay grows by a factor of about 2.5 and stays well inside its row. FIRST now carries
+the drains of the pair (15.8 um2 of diffusion, which the schematic gives no area) and
+47 fF of wiring, 11 fF of it to DIODE. The least ready margin grows by about 1 us. At
+sf_hot, where it is least, READY rises 5.5 us after release against 4.8 us on the
+schematic, since the sense node gains 48 fF of wiring.
+
+The 30-sample offset has a mean of -0.10 mV to -0.05 mV and a sigma of 1.31 mV to
+1.38 mV after extraction, against -0.73 mV to -0.69 mV and 1.59 mV to 1.67 mV on the
+schematic. Sample 3 is the worst on the schematic and sample 23 after extraction, at
+each corner, so the draws land on other devices once extraction has split and
+renumbered them, and the two runs compare only as statistics.
+
+The 6 um fingers of the pair fall in another width bin of the kit's models than the
+schematic's 24 um fingers. This shows in power-down, where the current rises from
+0.07 nA to 0.17 nA at tt (0.60 nA to 0.72 nA at sf_hot), still far inside 10 nA. It
+flows from FIRST and DIODE through the pair into the floating tail. In a separate
+ngspice run at that bias (drain 3.3 V, gate 1.65 V, source 1.17 V, tt), sixteen
+6/1.15 um fingers draw 71 pA where four 24/1.15 um fingers draw 29 pA.
+
 ### Open items
 
-- The comparator has no layout. It needs the pair as a `cc_pair`, the load as a
-  PMOS device row with dummies (no cascode is used), and device rows for the unit
-  mirrors and the two long stacks. The 848 um2 of gate, much of it at L = 18 um to
-  20 um with full dummies, may not fit the 1,500 um2 of the area budget in the Limpa
-  architecture (section Area).
-- READY rises after CMP only by a timing margin (2.7 us at least), set by the 10/10 um
-  gate against the start-up of the load mirror.
+- The drawn cell holds 4,305 um2 against 1,500 um2 in the area table (see Layout).
+- The layout's pair has 6 um fingers and the schematic's 24 um fingers, so the two use
+  different width bins of the kit's models. Writing the schematic as sixteen 6/1.15 um
+  devices a side would make them agree.
+- READY rises after CMP only by a timing margin (2.7 us at least on the schematic and
+  3.75 us after extraction), set by the 10/10 um gate against the start-up of the load
+  mirror.
 - The READY threshold moves with process, temperature and VDD (0.17 uA to 0.61 uA over
   the runs above).
 - The hysteresis follows absolute temperature, 4.1 mV at -40 C to 7.5 mV at 85 C.
@@ -366,6 +471,27 @@ core-minutes.
   comparator from the bias cell.
 - The supply-current peak while SECOND or the sense node passes mid-supply is not
   measured.
+
+## Gate switch
+
+The gate switch (`cells/gate_switch.spice`) passes the OTA output to the gate of the
+enabled driver through a transmission gate, and clamps the gate of the other driver to
+its off rail (GN to VSS, GP to VDD). ENP and ENN come from the mode logic, and two
+inverters give their complements. The transmission gates are 2/0.5 um NMOS beside
+4/0.5 um PMOS, and the clamps 1/0.5 um.
+
+`blocks/gate_switch/layout.tcl` places the NMOS in two rows inside a p-tap ring and the
+PMOS in three rows inside an n-well ring above it. Every net has a single metal4 column,
+0.7 um from the next, in an order where neighbouring columns never drop onto
+neighbouring tracks of a row, so their via pads stay 0.3 um apart. OTA, ENP and ENN are
+metal4 pins on the bottom edge, GN and GP on the top edge, and VSS and VDD the metal1 of
+the ring sides.
+
+The box is 7.99 x 34.67 um (277 um2) against the floorplan's estimate of 20 x 15 um. It
+passes drc, lvs (10 devices, 7 ports) and pex (61.5 fF of wiring) in
+`signoff run signoff/potentiostat.toml --only drc,lvs,pex`. In the floorplan's top
+shelf it raises nothing, because `rm` there stands 44.5 um tall. The cell has no bench of
+its own, and the potentiostat benches were not run on it.
 
 ## Mode logic
 
