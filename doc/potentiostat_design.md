@@ -203,8 +203,8 @@ IB flows into an NMOS diode of two 2/8 um units. One unit mirrors 0.5 uA into th
 two units in series sink 0.25 uA as the load of the second stage, and two more in series
 copy 0.25 uA for READY.
 
-The input pair has the sizes of the `pair_n` instance, four 24/1.15 um fingers a device
-in its 2 x 4 common-centroid form (the layout splits them finer, see Layout). VIN drives device A, whose drain is the first-stage output
+The input pair has the gate area of the `pair_n` instance, 96/1.15 um a device, drawn as
+sixteen 6/1.15 um fingers in a 2 x 16 common-centroid form (see Layout). VIN drives device A, whose drain is the first-stage output
 FIRST. VCM drives device B into the diode of a 1:1 PMOS mirror of 4/20 um devices. FIRST
 drives a 1/5 um PMOS against the 0.25 uA sink, and that node (SECOND) drives an
 inverter of the `logic_inv` sizes onto CMP. CMP is therefore high while VIN is below VCM.
@@ -247,7 +247,7 @@ leakage, 0.6 nA at most (sf_hot).
 
 | Device | Size | Gate area | Reason |
 |---|---|---|---|
-| input pair | 4 x 24/1.15 um a device | 110 um2 a device | the `pair_n` sizes, offset sigma near 1.1 mV |
+| input pair | 16 x 6/1.15 um a device | 110 um2 a device | the `pair_n` gate area, offset sigma near 1.1 mV |
 | load mirror | 4/20 um | 80 um2 a device | g_m/I_D of 7 per volt against 20 in the pair, so its mismatch adds about 0.7 mV |
 | IB diode, tail, sinks, copy | 2/8 um units | 16 um2 a unit | 0.5 uA tail and 0.25 uA branches from one unit size |
 | hysteresis stack | 6 x 1/18 um in series | 108 um2 | 14 nA from the IB gate without a separate reference |
@@ -261,10 +261,11 @@ hysteresis stack and delay gate take 343 um2.
 
 The offset estimate is the pair's 11.6 mV um over the root of 110 um2 (1.1 mV), plus the
 load's 17.0 mV um over the root of 80 um2 scaled by the g_m ratio of 0.35 (0.7 mV), or
-1.3 mV as a root sum of squares. The 30-sample runs show 1.6 mV to 1.7 mV, which we have
-not explained. The worst trip point is still 7.5 mV against the 20 mV row and the 30 mV
-that the selection row needs, so we kept four fingers a device. The same estimate gives
-about 1.7 mV for two fingers, but that pair would no longer be the signed-off instance.
+1.3 mV as a root sum of squares. The 30-sample runs show 1.1 mV. The pair was first
+written as four 24 um fingers a device, the form of the `pair_n` instance, and then
+showed 1.6 mV to 1.7 mV. The kit's 24 um width bin has larger mismatch terms than the
+6 um bin, and the schematic now has the layout's sixteen 6 um fingers. The worst trip
+point is 5.6 mV against the 20 mV row and the 30 mV that the selection row needs.
 
 The supply current is IB (1 uA), the tail (0.5 uA), the READY chain (0.1 uA), the
 hysteresis current and, while CMP is low, the second stage (0.25 uA). That is 1.84 uA
@@ -294,54 +295,54 @@ later runs change the sources with alter, because each reset reloads the kit's m
 
 ### Results on the schematic
 
-The comparator rows are in `signoff/potentiostat.toml`. Every figure below comes from
-`signoff sim CONFIG comparator --schematic` with the options given in each table, made
-on a study configuration that held the same rows, the same bench and the same cell
-before they moved into the block's configuration. The runs with samples used `-j 2`.
+The comparator rows are in `signoff/potentiostat.toml`. The first two tables come from
+`signoff sim signoff/potentiostat.toml comparator --schematic -j 1`, which runs the five
+corners and 30 samples at each of the three corners of the mismatch rows. The third
+comes from the same command with `--samples 0 --at ib=0.8u,1.14u`.
 
-With `--corner CORNER --samples 0`, once for each corner:
+At the five corners:
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
-| trip_up_mv | | 2.72 | 1.92 | 3.44 | 3.40 | 1.96 |
-| trip_down_mv | | -3.20 | -2.36 | -4.00 | -4.00 | -2.37 |
-| offset_mv | | -0.24 | -0.22 | -0.28 | -0.30 | -0.20 |
-| hysteresis_mv | 2 to 10 | 5.92 | 4.28 | 7.44 | 7.40 | 4.33 |
-| trip_worst_mv | at most 20 | 3.20 | 2.36 | 4.00 | 4.00 | 2.37 |
-| delay_us | at most 5 | 0.64 | 0.53 | 0.74 | 0.70 | 0.58 |
-| ready_margin_us | above 0 | 3.84 | 4.79 | 3.35 | 3.35 | 5.06 |
+| trip_up_mv | | 2.68 | 1.92 | 3.44 | 3.36 | 1.92 |
+| trip_down_mv | | -3.24 | -2.36 | -4.08 | -4.04 | -2.40 |
+| offset_mv | | -0.28 | -0.22 | -0.32 | -0.34 | -0.24 |
+| hysteresis_mv | 2 to 10 | 5.92 | 4.28 | 7.52 | 7.40 | 4.32 |
+| trip_worst_mv | at most 20 | 3.24 | 2.36 | 4.08 | 4.04 | 2.40 |
+| delay_us | at most 5 | 0.64 | 0.53 | 0.74 | 0.70 | 0.57 |
+| ready_margin_us | above 0 | 3.93 | 4.79 | 3.48 | 3.45 | 5.09 |
 | idd_ua | at most 3 | 1.84 | 1.84 | 1.84 | 1.82 | 1.86 |
-| idd_pd_na | at most 10 | 0.068 | 0.061 | 0.29 | 0.60 | 0.061 |
+| idd_pd_na | at most 10 | 0.17 | 0.15 | 0.40 | 0.70 | 0.15 |
 | wrong_far | 0 | 0 | 0 | 0 | 0 | 0 |
 | wrong_at_ready | 0 | 0 | 0 | 0 | 0 | 0 |
 | ready_threshold_ua | recorded | 0.41 | 0.49 | 0.39 | 0.33 | 0.57 |
 
-With `--corner CORNER --samples 30` at the three corners of the mismatch rows:
+With 30 samples at the three corners of the mismatch rows:
 
 | Figure | tt | ss_cold | fs_cold |
 |---|---|---|---|
-| trip_worst_mv, worst sample (limit 20) | 7.48 (sample 3) | 6.44 (sample 3) | 6.48 (sample 3) |
-| offset_mv, mean and sigma | -0.73, 1.67 | -0.70, 1.59 | -0.69, 1.61 |
-| hysteresis_mv, range (limit 2 to 10) | 5.73 to 6.18 | 4.12 to 4.49 | 4.12 to 4.52 |
-| ready_margin_us, least (above 0) | 3.60 (sample 3) | 4.50 (sample 28) | 4.70 (sample 28) |
-| delay_us, most | 0.73 | 0.60 | 0.66 |
+| trip_worst_mv, worst sample (limit 20) | 5.60 (sample 8) | 4.60 (sample 8) | 4.64 (sample 8) |
+| offset_mv, mean and sigma | -0.45, 1.14 | -0.39, 1.09 | -0.39, 1.11 |
+| hysteresis_mv, range (limit 2 to 10) | 5.72 to 6.12 | 4.11 to 4.47 | 4.16 to 4.51 |
+| ready_margin_us, least (above 0) | 3.59 (sample 21) | 4.36 (sample 21) | 4.54 (sample 21) |
+| delay_us, most | 0.68 | 0.57 | 0.61 |
 | idd_ua, most | 1.87 | 1.88 | 1.90 |
 | wrong_far and wrong_at_ready, most | 0 | 0 | 0 |
 
-With `--samples 0 --at ib=0.8u,1.14u` at all five corners, the ends of the bias block's
-ICMP range:
+At all five corners, at the ends of the bias block's ICMP range:
 
 | Figure | Worst | Where |
 |---|---|---|
-| trip_worst_mv | 4.04 | ff_hot, 0.8 uA |
-| hysteresis_mv | 4.28 to 7.52 | ss_cold and ff_hot, 0.8 uA |
-| delay_us | 0.92 | ff_hot, 0.8 uA |
-| ready_margin_us | 2.74 | ff_hot, 1.14 uA |
+| trip_worst_mv | 4.08 | ff_hot, 0.8 uA |
+| hysteresis_mv | 4.28 to 7.52 | ss_cold at 1.14 uA, ff_hot at 0.8 uA |
+| delay_us | 0.91 | ff_hot, 0.8 uA |
+| ready_margin_us | 2.80 | sf_hot, 1.14 uA |
 | idd_ua | 2.10 | fs_cold, 1.14 uA |
-| idd_pd_na | 0.60 | sf_hot |
+| idd_pd_na | 0.70 | sf_hot |
 | wrong_far, wrong_at_ready | 0 | every run |
 
-With `--corner tt,ss_cold --samples 0 --at vdd=2.4,3.6`, outside the rows, the comparator
+With `--corner tt,ss_cold --samples 0 --at vdd=2.4,3.6`, outside the rows and on the
+schematic with four 24 um fingers a device, the comparator
 still decides at 2.4 V (trip_worst_mv 3.40 and 2.52, ready margin 1.69 us and 2.31 us).
 The READY threshold follows VDD, because the chain's current does, from 0.17 uA at 2.4 V
 to 0.52 uA (tt) and 0.61 uA (ss_cold) at 3.6 V.
@@ -354,8 +355,8 @@ core-minutes.
 `blocks/comparator/layout.tcl` draws the cell from the primitives alone. The input pair
 is a `cc_pair` instance in its own p-tap ring at the bottom left. It holds the
 96/1.15 um of each device as sixteen 6 um fingers in the 2 x 16 common-centroid form,
-which keeps it no taller than the NMOS ring beside it. LVS merges these fingers, like
-the schematic's four 24 um fingers, into one device a side. The NMOS rows share one
+which keeps it no taller than the NMOS ring beside it. The schematic has the same
+fingers. The NMOS rows share one
 p-tap ring, and the PMOS rows one n-well ring that spans the whole cell above both.
 
 | Row | Devices | Pattern |
@@ -413,26 +414,26 @@ repeats the tables above.
 
 | Figure | Limit | Extracted, worst | Where | Schematic, worst |
 |---|---|---|---|---|
-| trip_worst_mv | at most 20 | 4.11 | ff_hot | 4.00 |
-| trip_worst_mv, 30 samples at three corners | at most 20 | 6.08 | tt, sample 23 | 7.48 |
-| hysteresis_mv | 2 to 10 | 4.44 to 7.63 | ss_cold, ff_hot | 4.28 to 7.44 |
-| hysteresis_mv, 30 samples at three corners | 2 to 10 | 4.20 to 6.36 | ss_cold, tt | 4.12 to 6.18 |
+| trip_worst_mv | at most 20 | 4.11 | ff_hot | 4.08 |
+| trip_worst_mv, 30 samples at three corners | at most 20 | 6.08 | tt, sample 23 | 5.60 |
+| hysteresis_mv | 2 to 10 | 4.44 to 7.63 | ss_cold, ff_hot | 4.28 to 7.52 |
+| hysteresis_mv, 30 samples at three corners | 2 to 10 | 4.20 to 6.36 | ss_cold, tt | 4.11 to 6.12 |
 | delay_us | at most 5 | 1.86 | ff_hot | 0.74 |
-| ready_margin_us | above 0 | 4.45 | sf_hot | 3.35 |
-| ready_margin_us, 30 samples at three corners | above 0 | 4.39 | tt, sample 24 | 3.60 |
+| ready_margin_us | above 0 | 4.45 | sf_hot | 3.45 |
+| ready_margin_us, 30 samples at three corners | above 0 | 4.39 | tt, sample 24 | 3.59 |
 | wrong_far, wrong_at_ready | 0 | 0 | every run | 0 |
 | ready_threshold_ua | recorded | 0.33 to 0.57 | sf_hot, fs_cold | 0.33 to 0.57 |
 | idd_ua | at most 3 | 1.86 | fs_cold | 1.86 |
-| idd_pd_na | at most 10 | 0.72 | sf_hot | 0.60 |
+| idd_pd_na | at most 10 | 0.72 | sf_hot | 0.70 |
 
 With `--samples 0 --at ib=0.8u,1.14u` at all five corners:
 
 | Figure | Extracted, worst | Where | Schematic, worst |
 |---|---|---|---|
-| trip_worst_mv | 4.16 | ff_hot, 0.8 uA | 4.04 |
+| trip_worst_mv | 4.16 | ff_hot, 0.8 uA | 4.08 |
 | hysteresis_mv | 4.40 to 7.72 | fs_cold at 1.14 uA, ff_hot at 0.8 uA | 4.28 to 7.52 |
-| delay_us | 2.32 | ff_hot, 0.8 uA | 0.92 |
-| ready_margin_us | 3.75 | sf_hot, 1.14 uA | 2.74 |
+| delay_us | 2.32 | ff_hot, 0.8 uA | 0.91 |
+| ready_margin_us | 3.75 | sf_hot, 1.14 uA | 2.80 |
 | idd_ua | 2.10 | fs_cold, 1.14 uA | 2.10 |
 
 The delay grows by a factor of about 2.5 and stays well inside its row. FIRST now carries
@@ -442,31 +443,29 @@ sf_hot, where it is least, READY rises 5.5 us after release against 4.8 us on th
 schematic, since the sense node gains 48 fF of wiring.
 
 The 30-sample offset has a mean of -0.10 mV to -0.05 mV and a sigma of 1.31 mV to
-1.38 mV after extraction, against -0.73 mV to -0.69 mV and 1.59 mV to 1.67 mV on the
-schematic. Sample 3 is the worst on the schematic and sample 23 after extraction, at
+1.38 mV after extraction, against -0.45 mV to -0.39 mV and 1.09 mV to 1.14 mV on the
+schematic. Sample 8 is the worst on the schematic and sample 23 after extraction, at
 each corner, so the draws land on other devices once extraction has split and
 renumbered them, and the two runs compare only as statistics.
 
-The 6 um fingers of the pair fall in another width bin of the kit's models than the
-schematic's 24 um fingers. This shows in power-down, where the current rises from
-0.07 nA to 0.17 nA at tt (0.60 nA to 0.72 nA at sf_hot), still far inside 10 nA. It
+The extracted figures above were made while the schematic still had four 24 um fingers a
+device. The 6 um fingers of the layout fall in another width bin of the kit's models,
+which shows in power-down, where the current rose from 0.07 nA to 0.17 nA at tt. It
 flows from FIRST and DIODE through the pair into the floating tail. In a separate
 ngspice run at that bias (drain 3.3 V, gate 1.65 V, source 1.17 V, tt), sixteen
-6/1.15 um fingers draw 71 pA where four 24/1.15 um fingers draw 29 pA.
+6/1.15 um fingers draw 71 pA where four 24/1.15 um fingers draw 29 pA. The schematic
+was then given the layout's fingers, and its power-down current is now 0.17 nA at tt
+and 0.70 nA at sf_hot.
 
 ### Open items
 
 - The drawn cell holds 4,305 um2 against 1,500 um2 in the area table (see Layout).
-- The layout's pair has 6 um fingers and the schematic's 24 um fingers, so the two use
-  different width bins of the kit's models. Writing the schematic as sixteen 6/1.15 um
-  devices a side would make them agree.
-- READY rises after CMP only by a timing margin (2.7 us at least on the schematic and
+- READY rises after CMP only by a timing margin (2.8 us at least on the schematic and
   3.75 us after extraction), set by the 10/10 um gate against the start-up of the load
   mirror.
 - The READY threshold moves with process, temperature and VDD (0.17 uA to 0.61 uA over
   the runs above).
 - The hysteresis follows absolute temperature, 4.1 mV at -40 C to 7.5 mV at 85 C.
-- The offset sigma over 30 samples is above the hand estimate.
 - The bench feeds IB from an ideal source. The select, wake and auto benches run the
   comparator from the bias cell.
 - The supply-current peak while SECOND or the sense node passes mid-supply is not
