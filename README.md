@@ -43,6 +43,7 @@ is not a sign-off.
 |---|---|
 | `primitives/` | one Magic Tcl generator per primitive, and their shared helpers |
 | `cells/` | sized primitive instances (a short Tcl call and a SPICE schematic each), and the SPICE schematics of the potentiostat's sub-blocks |
+| `blocks/` | the sub-block layouts, each assembled from primitive instances by `blocks/NAME/layout.tcl`, the shared wiring helpers in `blocks/lib.tcl`, and the potentiostat's floorplan |
 | `benches/` | ngspice decks that `signoff` runs on the extracted netlists |
 | `checks/` | the project's own layout checks: guard-ring containment and ring strap resistance |
 | `rtl/`, `synth/` | the mode logic, its synthesis script and the writer of its transistor netlist |

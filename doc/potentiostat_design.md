@@ -448,9 +448,9 @@ schematic. Sample 8 is the worst on the schematic and sample 23 after extraction
 each corner, so the draws land on other devices once extraction has split and
 renumbered them, and the two runs compare only as statistics.
 
-The extracted figures above were made while the schematic still had four 24 um fingers a
-device. The 6 um fingers of the layout fall in another width bin of the kit's models,
-which shows in power-down, where the current rose from 0.07 nA to 0.17 nA at tt. It
+The schematic first had four 24 um fingers a device. The layout's 6 um fingers fall in
+another width bin of the kit's models, which showed in power-down, where the extracted
+cell drew 0.17 nA at tt against 0.07 nA on that schematic. It
 flows from FIRST and DIODE through the pair into the floating tail. In a separate
 ngspice run at that bias (drain 3.3 V, gate 1.65 V, source 1.17 V, tt), sixteen
 6/1.15 um fingers draw 71 pA where four 24/1.15 um fingers draw 29 pA. The schematic
