@@ -10,11 +10,18 @@ source [file join [file dirname [info script]] guard_ring.tcl]
 # Nets are given as -nets {g G vc VC in IN out OUT rail VSS}. With -diode 1 the
 # mirror gate is joined to IN, the A cascode's drain.
 #
+# With -rows 2 the mirror row is folded into two rows, the second the first with A and
+# B swapped (reversed for a ratio other than 1), so both devices are centred on the
+# array in x and y. The cascode row is folded the same way beside them (side) or
+# kept whole above them (stack). -tap 1 puts the rails of the rows on the tap below
+# them instead of a track, and -share 1 lets each cascode row use the end dummy of
+# the mirror row beside it.
+#
 # Returns a dict with the cell, its outer box and {net {x1 y1 x2 y2}} of a metal1
 # stretch of each port, in internal units.
 proc lp::cascode_mirror {cell type w l fingers cw cl args} {
     set opt [lp::options {ratio 1 cfingers 1 pattern "" cpattern "" diode 0 clearance 0.4 \
-        arrange auto nets {g G vc VC in IN out OUT rail VSS}} $args]
+        arrange auto nets {g G vc VC in IN out OUT rail VSS} rows 1 tap 0 share 0} $args]
     lp::check_cell cell $cell lp_mirror_
     lp::check_type type $type
     lp::check_width w $w
@@ -48,6 +55,19 @@ proc lp::cascode_mirror {cell type w l fingers cw cl args} {
         set $role [lp::check_net "nets.$role" [dict get $nets $role]]
     }
     set base [string range $cell [string length lp_mirror_] end]
+    set rows [lp::check_count rows [dict get $opt rows] 1 2]
+    foreach name {tap share} {
+        set value [dict get $opt $name]
+        if {$value ni {0 1}} {
+            lp::refuse $name $value "$name is 0 or 1"
+        }
+        if {$value && $rows == 1} {
+            lp::refuse $name $value "$name needs -rows 2"
+        }
+    }
+    if {$rows == 2} {
+        return [lp::folded_mirror $cell $type $w $l $fingers $cw $cl $opt]
+    }
 
     # PATTERNS
     # A has fingers, B has ratio times as many. Equal counts divisible by 4 give
@@ -230,4 +250,280 @@ proc lp::mirror_pattern {a b} {
         }
     }
     return $pattern
+}
+
+# The second row of a folded pattern.
+proc lp::second_row {pattern ratio} {
+    if {$ratio == 1} {
+        return [string map {A B B A} $pattern]
+    }
+    return [string reverse $pattern]
+}
+
+# Two mirror rows and their cascodes in one ring, for lp::cascode_mirror -rows 2.
+# Rows in one line have their diffusion tops level, and a tap bar runs between lines.
+proc lp::folded_mirror {cell type w l fingers cw cl opt} {
+    set ratio [dict get $opt ratio]
+    set cascode_fingers [dict get $opt cfingers]
+    set diode [dict get $opt diode]
+    set tap [dict get $opt tap]
+    set share [dict get $opt share]
+    set nets [dict get $opt nets]
+    foreach role {g vc in out rail} {
+        set $role [dict get $nets $role]
+    }
+    set base [string range $cell [string length lp_mirror_] end]
+    if {$fingers % 2} {
+        lp::refuse fingers $fingers "two rows need an even finger count"
+    }
+    set arrange [dict get $opt arrange]
+    if {$arrange ni {auto stack side}} {
+        lp::refuse arrange $arrange "arrange is auto, stack or side"
+    }
+    if {$arrange eq "auto"} {
+        set arrange side
+    }
+    if {$arrange eq "side" && $cascode_fingers % 2} {
+        lp::refuse cfingers $cascode_fingers "cascodes beside two rows need an even finger count"
+    }
+    if {$share && $arrange ne "side"} {
+        lp::refuse share $share "only cascode rows beside the mirror rows can share a dummy"
+    }
+    if {$share && $diode} {
+        lp::refuse share $share "a shared dummy leaves no gap for the diode link"
+    }
+
+    # PATTERNS
+    set half [string trim [dict get $opt pattern] D]
+    if {$half eq ""} {
+        set half [lp::mirror_pattern [expr {$fingers / 2}] [expr {$fingers / 2 * $ratio}]]
+    }
+    set counts [lp::letter_counts $half]
+    if {[dict get $counts A] * 2 != $fingers || [dict get $counts B] * 2 != $fingers * $ratio} {
+        lp::refuse pattern $half "the first mirror row must hold [expr {$fingers / 2}] A and [expr {$fingers / 2 * $ratio}] B fingers"
+    }
+    set patterns [list D${half}D D[lp::second_row $half $ratio]D]
+    set chalf [string trim [dict get $opt cpattern] D]
+    if {$arrange eq "side"} {
+        if {$chalf eq ""} {
+            set chalf [lp::mirror_pattern [expr {$cascode_fingers / 2}] [expr {$cascode_fingers / 2 * $ratio}]]
+        }
+        set cpatterns [list $chalf [lp::second_row $chalf $ratio]]
+    } else {
+        if {$chalf eq ""} {
+            set chalf [lp::mirror_pattern $cascode_fingers [expr {$cascode_fingers * $ratio}]]
+        }
+        set cpatterns [list $chalf]
+    }
+    set counts [lp::letter_counts [join $cpatterns ""]]
+    if {[dict get $counts A] * $ratio != [dict get $counts B] || [dict get $counts A] != $cascode_fingers} {
+        lp::refuse cpattern $chalf "the cascode rows must hold $cascode_fingers A and [expr {$cascode_fingers * $ratio}] B fingers"
+    }
+
+    # ROWS
+    set xa x_${in}
+    set xb x_${out}
+    set devices [list A [list g $g s $rail d $xa] B [list g $g s $rail d $xb]]
+    set order [list -below [list $g $rail] -above [list $xa $xb]]
+    if {$tap} {
+        set order [list -below [list $g] -above [list $xa $xb] -tap 1]
+    }
+    set mirrors {}
+    foreach pattern $patterns k {1 2} {
+        lappend mirrors [lp::device_row lp_row_${base}_mirror$k $type $w $l $pattern $devices -rail $rail {*}$order]
+    }
+    # Beside a wider mirror row the cascode drains go below, so the line grows no taller.
+    set devices [list A [list g $vc s $xa d $in] B [list g $vc s $xb d $out]]
+    set order [list -below [list $vc $rail] -above [list $xa $xb $in $out]]
+    if {$arrange eq "side" && $cw < $w} {
+        set order [list -below [list $vc $rail $in $out] -above [list $xa $xb]]
+    } elseif {$arrange eq "stack" && $tap} {
+        set order [list -below [list $vc] -above [list $xa $xb $in $out] -tap 1]
+    }
+    set cascodes {}
+    set k 1
+    foreach pattern $cpatterns {
+        set open {}
+        if {$share} {
+            set open [list -open left]
+            append pattern D
+        } else {
+            set pattern D${pattern}D
+        }
+        lappend cascodes [lp::device_row lp_row_${base}_cascode$k $type $cw $cl $pattern $devices -rail $rail {*}$order {*}$open]
+        incr k
+    }
+
+    # LINES
+    # Each line is a list of {row x y}, with y the row's offset within the line.
+    set clearance [lp::grid clearance [dict get $opt clearance]]
+    set bar 120
+    set mirror_width [lindex [dict get [lindex $mirrors 0] box] 2]
+    set cascode_width [lindex [dict get [lindex $cascodes 0] box] 2]
+    if {$arrange eq "side"} {
+        set gap [expr {$share ? 60 : 200}]
+        set cascode_x [expr {$mirror_width + $gap}]
+        set width [expr {$cascode_x + $cascode_width}]
+        set lines {}
+        foreach mirror $mirrors cascode $cascodes {
+            set offset [expr {[lindex [dict get $mirror diffusion] 3] - [lindex [dict get $cascode diffusion] 3]}]
+            lappend lines [list [list $mirror 0 0] [list $cascode $cascode_x $offset]]
+        }
+    } else {
+        set width [expr {max($mirror_width, $cascode_width)}]
+        set mirror_x [expr {($width - $mirror_width) / 2}]
+        set cascode_x [expr {($width - $cascode_width) / 2}]
+        set lines [list [list [list [lindex $mirrors 0] $mirror_x 0]] [list [list [lindex $mirrors 1] $mirror_x 0]] \
+            [list [list [lindex $cascodes 0] $cascode_x 0]]]
+    }
+
+    # A line on the tap sits with its bottom on the ring or on the bar below it.
+    set y 0
+    set bars {}
+    set placed {}
+    set previous ""
+    foreach line $lines {
+        set bottom ""
+        set top ""
+        foreach item $line {
+            lassign $item row x offset
+            lassign [dict get $row box] x1 y1 x2 y2
+            set low [expr {$y1 + $offset}]
+            set high [expr {$y2 + $offset}]
+            set bottom [expr {$bottom eq "" ? $low : min($bottom, $low)}]
+            set top [expr {$top eq "" ? $high : max($top, $high)}]
+        }
+        if {$tap} {
+            set edge [expr {[dict get [lindex $line 0 0] tap_edge] + [lindex $line 0 2]}]
+            if {$bottom < $edge} {
+                lp::refuse tap $tap "the cascode row reaches below the tap of the mirror row beside it"
+            }
+        }
+        set space [expr {$tap ? 0 : $clearance}]
+        if {$previous eq ""} {
+            set y [expr {-$bottom}]
+        } else {
+            lappend bars [expr {$previous + $clearance}]
+            set y [expr {$previous + $clearance + $bar + $space - $bottom}]
+        }
+        foreach item $line {
+            lassign $item row x offset
+            lappend placed [list $row $x [expr {$y + $offset}]]
+        }
+        set previous [expr {$y + $top}]
+    }
+    set hole [list [expr {-$clearance}] [expr {$tap ? 0 : -$clearance}] [expr {$width + $clearance}] \
+        [expr {$previous + $clearance}]]
+
+    lp::start_cell $cell
+    foreach item $placed {
+        lassign $item row x y
+        lp::place $cell [dict get $row cell] $x $y
+    }
+    set ring [lp::guard_ring lp_ring_${base} [expr {$type eq "n" ? "ptap" : "nwell"}] \
+        {*}[lmap value $hole {lp::um $value}] -net $rail -tap [lp::um $bar] \
+        -bars [lmap value $bars {lp::um $value}]]
+    lp::place $cell [dict get $ring cell] 0 0
+    load $cell -silent
+
+    # Tracks of each placed row by role: mirror1, mirror2, cascode1 and so on.
+    set tracks {}
+    set spans {}
+    foreach item $placed {
+        lassign $item row x y
+        regexp {_(mirror[12]|cascode[12])$} [dict get $row cell] -> role
+        dict for {net span} [dict get $row tracks] {
+            dict set tracks $role $net [lp::shift $span $y]
+        }
+        dict set spans $role [list $x [expr {$x + [lindex [dict get $row box] 2]}]]
+    }
+
+    # RAIL TO RING
+    foreach role [dict keys $tracks] {
+        if {![dict exists $tracks $role $rail]} {
+            continue
+        }
+        lassign [dict get $spans $role] x1 x2
+        set sides both
+        if {$arrange eq "side"} {
+            set sides [expr {[string match mirror* $role] ? "left" : "right"}]
+        }
+        lp::tie_to_ring $ring [dict get $tracks $role $rail] $x1 $x2 $sides
+    }
+
+    # LINKS
+    # Metal2 columns 0.6 um apart join the rows' tracks of each net, over the left end
+    # of the mirror rows and, beside, over the right end of the cascode rows.
+    lassign [dict get $spans cascode1] cascode_left cascode_end
+    lassign [dict get $spans mirror1] mirror_left mirror_end
+    if {$arrange eq "side"} {
+        foreach k {1 2} {
+            foreach net [list $xa $xb] {
+                lassign [dict get $tracks mirror$k $net] y1 y2
+                lp::paint_box m1 $mirror_end $y1 $cascode_left $y2
+            }
+        }
+        set column [expr {$mirror_left + 60}]
+        foreach net [list $g $xa $xb] {
+            lp::link [dict get $tracks mirror1 $net] [dict get $tracks mirror2 $net] $column
+            incr column 120
+        }
+        set column [expr {$cascode_end - 60}]
+        foreach net [list $vc $in $out] {
+            lp::link [dict get $tracks cascode1 $net] [dict get $tracks cascode2 $net] $column
+            incr column -120
+        }
+        if {$diode} {
+            set column [expr {$mirror_end + $gap / 2}]
+            lassign [dict get $tracks mirror1 $g] y1 y2
+            lp::paint_box m1 $mirror_end $y1 [expr {$column + 32}] $y2
+            lassign [dict get $tracks cascode1 $in] y1 y2
+            lp::paint_box m1 [expr {$column - 32}] $y1 $cascode_left $y2
+            lp::link [dict get $tracks mirror1 $g] [dict get $tracks cascode1 $in] $column
+        }
+    } else {
+        set column [expr {max($mirror_left, $cascode_left) + 60}]
+        lp::link [dict get $tracks mirror1 $g] [dict get $tracks mirror2 $g] $column
+        incr column 120
+        foreach net [list $xa $xb] {
+            lp::link [dict get $tracks mirror1 $net] [dict get $tracks mirror2 $net] $column
+            lp::link [dict get $tracks mirror2 $net] [dict get $tracks cascode1 $net] $column
+            incr column 120
+        }
+        if {$diode} {
+            lp::link [dict get $tracks mirror1 $g] [dict get $tracks cascode1 $in] $column
+        }
+    }
+
+    # PORTS
+    set ports {}
+    foreach {net role} [list $g mirror1 $vc cascode1 $in cascode1 $out cascode1] {
+        lassign [dict get $tracks $role $net] t1 t2
+        if {$role eq "mirror1" && $arrange eq "side"} {
+            set x1 $mirror_left
+        } elseif {$role eq "mirror1"} {
+            set x1 [expr {$mirror_end - 100}]
+        } else {
+            set x1 [expr {$cascode_end - 100}]
+        }
+        dict set ports $net [list $x1 $t1 [expr {$x1 + 100}] $t2]
+        lp::label_box $net m1 $x1 $t1 [expr {$x1 + 100}] $t2
+    }
+    if {[dict exists $tracks mirror1 $rail]} {
+        lassign [dict get $tracks mirror1 $rail] t1 t2
+        set box [list $mirror_left $t1 [expr {$mirror_left + 100}] $t2]
+        if {$arrange ne "side"} {
+            set box [list [expr {$mirror_end - 100}] $t1 $mirror_end $t2]
+        }
+    } elseif {[dict exists $tracks cascode1 $rail]} {
+        lassign [dict get $tracks cascode1 $rail] t1 t2
+        set box [list [expr {$cascode_end - 100}] $t1 $cascode_end $t2]
+    } else {
+        lassign [dict get $ring outer] x1 y1
+        set box [list $x1 $y1 [expr {$x1 + $bar}] [expr {$y1 + $bar}]]
+    }
+    dict set ports $rail $box
+    lp::label_box $rail m1 {*}$box
+    return [dict create cell $cell outer [dict get $ring outer] ports $ports arrange $arrange \
+        mirror_pattern $patterns cascode_pattern $cpatterns]
 }

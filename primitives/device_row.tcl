@@ -9,21 +9,45 @@ source [file join [file dirname [info script]] lib.tcl]
 #
 # Returns a dict with the cell, its box, the diffusion box and {net {y1 y2}} of the
 # tracks, all in internal units (5 nm).
+#
+# With -tap 1 the rail has no track. Its strips and dummy gates run down in local
+# interconnect to a tap strip that the caller draws with its top edge at tap_edge, the
+# bottom of the returned box. With -open left the pattern has no dummy of its own at
+# its left end, because the row is placed one diffusion break to the right of another
+# row whose end dummy it shares.
 proc lp::device_row {cell type w l pattern nets args} {
-    set opt [lp::options {rail "" below {} above {}} $args]
+    set opt [lp::options {rail "" below {} above {} tap 0 open none} $args]
     lp::check_cell cell $cell lp_row_
     lp::check_type type $type
     set width [lp::check_width w $w]
     set length [lp::check_length l $l]
     set rail [dict get $opt rail]
+    set tap [dict get $opt tap]
+    if {$tap ni {0 1}} {
+        lp::refuse tap $tap "tap is 0 or 1"
+    }
+    set open [dict get $opt open]
+    if {$open ni {none left}} {
+        lp::refuse open $open "open is none or left"
+    }
 
     # PATTERN
-    lp::check_pattern $pattern $nets finger {g s d}
+    if {$open eq "left"} {
+        if {[string index $pattern 0] eq "D"} {
+            lp::refuse pattern $pattern "a row open at its left starts with a device"
+        }
+        lp::check_pattern D$pattern $nets finger {g s d}
+    } else {
+        lp::check_pattern $pattern $nets finger {g s d}
+    }
     if {[string first D $pattern] >= 0 && $rail eq ""} {
         lp::refuse rail $rail "dummy fingers need a rail net"
     }
     if {$rail ne ""} {
         lp::check_net rail $rail
+    }
+    if {$tap && $rail eq ""} {
+        lp::refuse tap $tap "a rail on the tap needs a rail net"
     }
 
     # TERMINALS
@@ -48,14 +72,22 @@ proc lp::device_row {cell type w l pattern nets args} {
     # TRACKS
     set below [dict get $opt below]
     set above [dict get $opt above]
+    set skip {}
+    if {$tap} {
+        if {$rail in $above} {
+            lp::refuse above $above "the rail goes to the tap below the row"
+        }
+        set below [lsearch -all -inline -not -exact $below $rail]
+        set skip [list $rail]
+    }
     foreach net $gates {
-        if {$net ni $below && $net ni $above} {
+        if {$net ni $below && $net ni $above && $net ni $skip} {
             lappend below $net
         }
     }
     foreach pair $chosen {
         foreach net $pair {
-            if {$net ni $below && $net ni $above} {
+            if {$net ni $below && $net ni $above && $net ni $skip} {
                 lappend above $net
             }
         }
@@ -91,6 +123,11 @@ proc lp::device_row {cell type w l pattern nets args} {
         dict set tracks $net [list $bottom [expr {$bottom + $track}]]
         incr k
     }
+
+    # The tap keeps 0.175 um from the lowest track, which clears metal1 and local
+    # interconnect, and the rail reaches 0.3 um into it.
+    set tap_edge [expr {$y_below - $pitch * max([llength $below] - 1, 0) - $track - 35}]
+    set tap_reach [expr {$tap_edge - 60}]
 
     # FINGER PLACES
     # strips holds {x net} of every source/drain strip; islands holds diffusion spans.
@@ -138,6 +175,10 @@ proc lp::device_row {cell type w l pattern nets args} {
         lp::paint_box poly $gx -103 [expr {$gx + $length}] [expr {$width + $endcap}]
         set cx [expr {$gx + $length / 2}]
         lp::paint_box pc [expr {$cx - 17}] -87 [expr {$cx + 17}] -53
+        if {$net in $skip} {
+            lp::paint_box locali [expr {$cx - 17}] $tap_reach [expr {$cx + 17}] -37
+            continue
+        }
         lassign [dict get $tracks $net] t1 t2
         lp::paint_box locali [expr {$cx - 17}] $t1 [expr {$cx + 17}] -37
         lp::paint_box mcon [expr {$cx - 17}] [expr {($t1 + $t2) / 2 - 17}] [expr {$cx + 17}] [expr {($t1 + $t2) / 2 + 17}]
@@ -148,6 +189,10 @@ proc lp::device_row {cell type w l pattern nets args} {
         lassign $strip sx net
         set cx [expr {$sx + $sd / 2}]
         lp::paint_box $contact [expr {$cx - 17}] 12 [expr {$cx + 17}] [expr {$width - 12}]
+        if {$net in $skip} {
+            lp::paint_box locali [expr {$cx - 17}] $tap_reach [expr {$cx + 17}] [expr {$width + 4}]
+            continue
+        }
         lassign [dict get $tracks $net] t1 t2
         if {$net in $above} {
             lp::paint_box locali [expr {$cx - 17}] -4 [expr {$cx + 17}] $t2
@@ -164,14 +209,22 @@ proc lp::device_row {cell type w l pattern nets args} {
         lp::label_box $net m1 0 $t1 $x_end $t2
     }
 
-    set y_low [lindex [dict get $tracks [lindex $below end]] 0]
+    if {$tap} {
+        set y_low $tap_edge
+    } else {
+        set y_low [lindex [dict get $tracks [lindex $below end]] 0]
+    }
     set y_high [expr {$width + $endcap}]
     if {[llength $above]} {
         set y_high [lindex [dict get $tracks [lindex $above end]] 1]
     }
-    return [dict create cell $cell type $type box [list 0 $y_low $x_end $y_high] \
+    set found [dict create cell $cell type $type box [list 0 $y_low $x_end $y_high] \
         diffusion [list 0 0 $x_end $width] tracks $tracks below $below above $above \
         fingers [llength $fingers] breaks [expr {[llength $islands] - 1}]]
+    if {$tap} {
+        dict set found tap_edge $tap_edge
+    }
+    return $found
 }
 
 # ends holds, for each finger, its choices of {left right} nets. Returns the choice
