@@ -46,9 +46,6 @@ proc lp::device_row {cell type w l pattern nets args} {
     if {$rail ne ""} {
         lp::check_net rail $rail
     }
-    if {$tap && $rail eq ""} {
-        lp::refuse tap $tap "a rail on the tap needs a rail net"
-    }
 
     # TERMINALS
     # Each finger is placed source-left or drain-left, choosing the order that

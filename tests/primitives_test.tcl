@@ -229,6 +229,105 @@ test mirror-diode {a diode flag that is not 0 or 1} -body {
     mirror n 2 2 4 2 4 -diode yes
 } -returnCodes error -match glob -result {parameter diode:*}
 
+# DEVICE ROW ON A TAP AND OPEN ROWS
+test row-tap-flag {a tap flag that is not 0 or 1} -body {
+    row n 1 1 DAD $one -rail S -tap 2
+} -returnCodes error -match glob -result {parameter tap: tap is 0 or 1*}
+
+test row-tap-above {a rail on the tap that is also asked for above} -body {
+    row n 1 1 DAD $one -rail S -tap 1 -above S
+} -returnCodes error -match glob -result {parameter above: the rail goes to the tap*}
+
+test row-tap {a rail on the tap has no track, and the tap lies 0.175 um below the gate track} -body {
+    set found [row n 1 1 DAD {A {g G s S d X}} -rail S -tap 1]
+    list [dict keys [dict get $found tracks]] [dict get $found tap_edge] [lindex [dict get $found box] 1]
+} -result {{G X} -238 -238}
+
+test row-open-dummy {a row open at its left that starts with a dummy} -body {
+    row n 1 4 DABD {A {g C s X d P} B {g C s Y d Q}} -rail S -open left
+} -returnCodes error -match glob -result {parameter pattern: a row open at its left starts with a device*}
+
+test row-open-side {a row open at its right} -body {
+    row n 1 4 ABD {A {g C s X d P} B {g C s Y d Q}} -rail S -open right
+} -returnCodes error -match glob -result {parameter open: open is none or left*}
+
+test row-open {a row open at its left keeps its right dummy} -body {
+    set found [row n 1 4 ABD {A {g C s X d P} B {g C s Y d Q}} -rail S -open left]
+    list [dict get $found fingers] [dict get $found breaks]
+} -result {3 2}
+
+test row-open-end {a row open at its left still needs its right dummy} -body {
+    row n 1 4 AB {A {g C s X d P} B {g C s Y d Q}} -rail S -open left
+} -returnCodes error -match glob -result {parameter pattern: a pattern starts and ends with a dummy*}
+
+# FOLDED MIRROR
+test mirror-rows-over {three rows} -body {
+    mirror n 2 2 4 2 4 -rows 3
+} -returnCodes error -match glob -result {parameter rows: outside 1 to 2*}
+
+test mirror-rows-under {no rows} -body {
+    mirror n 2 2 4 2 4 -rows 0
+} -returnCodes error -match glob -result {parameter rows: outside 1 to 2*}
+
+test mirror-rows {two rows, the second with A and B swapped} -body {
+    set found [mirror n 2 2 4 2 4 -rows 2 -cfingers 2]
+    list [dict get $found arrange] [dict get $found mirror_pattern] [dict get $found cascode_pattern]
+} -result {side {DABBAD DBAABD} {AB BA}}
+
+test mirror-rows-ratio {two rows at 1:3 hold the second row reversed} -body {
+    dict get [mirror n 2 2 2 2 4 -rows 2 -ratio 3 -arrange stack] mirror_pattern
+} -result {DABBBD DBBBAD}
+
+test mirror-rows-odd {two rows of an odd finger count} -body {
+    mirror n 2 2 3 2 4 -rows 2
+} -returnCodes error -match glob -result {parameter fingers: two rows need an even finger count*}
+
+test mirror-rows-two {two rows of one finger each} -body {
+    dict get [mirror n 2 2 2 2 4 -rows 2 -arrange stack] mirror_pattern
+} -result {DABD DBAD}
+
+test mirror-rows-cascode-odd {an odd cascode finger count beside two rows} -body {
+    mirror n 2 2 4 2 4 -rows 2 -cfingers 1
+} -returnCodes error -match glob -result {parameter cfingers: cascodes beside two rows need an even*}
+
+test mirror-rows-stack {an odd cascode finger count above two rows} -body {
+    dict get [mirror n 2 2 4 2 4 -rows 2 -cfingers 1 -arrange stack] cascode_pattern
+} -result {AB}
+
+test mirror-rows-pattern {a first row that does not hold half the fingers} -body {
+    mirror n 2 2 4 2 4 -rows 2 -cfingers 2 -pattern AAAB
+} -returnCodes error -match glob -result {parameter pattern: the first mirror row must hold 2 A*}
+
+test mirror-tap-one-row {a rail on the tap in one row} -body {
+    mirror n 2 2 4 2 4 -tap 1
+} -returnCodes error -match glob -result {parameter tap: tap needs -rows 2*}
+
+test mirror-share-one-row {a shared dummy in one row} -body {
+    mirror n 2 2 4 2 4 -share 1
+} -returnCodes error -match glob -result {parameter share: share needs -rows 2*}
+
+test mirror-share-stack {a shared dummy with the cascode row above} -body {
+    mirror n 2 2 4 2 4 -rows 2 -arrange stack -share 1
+} -returnCodes error -match glob -result {parameter share: only cascode rows beside*}
+
+test mirror-share-diode {a shared dummy with the diode link} -body {
+    mirror n 2 2 4 2 4 -rows 2 -cfingers 2 -share 1 -diode 1
+} -returnCodes error -match glob -result {parameter share: a shared dummy leaves no gap*}
+
+test mirror-share {a shared dummy takes the cascode dummy and the gap, 5.58 um, off the width} -body {
+    set apart [dict get [mirror p 4 2 4 2 4 -rows 2 -cfingers 2] outer]
+    set shared [dict get [mirror p 4 2 4 2 4 -rows 2 -cfingers 2 -share 1] outer]
+    expr {([lindex $apart 2] - [lindex $apart 0]) - ([lindex $shared 2] - [lindex $shared 0])}
+} -result 1116
+
+test mirror-tap-below {a rail on the tap beside a cascode row that reaches lower} -body {
+    mirror n 2 2 4 4 4 -rows 2 -cfingers 2 -tap 1
+} -returnCodes error -match glob -result {parameter tap: the cascode row reaches below the tap*}
+
+test mirror-tap {a rail on the tap beside a narrower cascode row, with the diode link} -body {
+    dict get [mirror p 4 2 4 2 4 -rows 2 -cfingers 2 -tap 1 -diode 1] arrange
+} -result side
+
 # COMMON-CENTROID PAIR LIMITS
 test pair-l-over {a pair channel just over 20 um} -body {
     pair n 2 20.005 4
