@@ -12,10 +12,10 @@ source [file join [file dirname [info script]] guard_ring.tcl]
 #
 # With -rows 2 the mirror row is folded into two rows, the second the first with A and
 # B swapped (reversed for a ratio other than 1), so both devices are centred on the
-# array in x and y. The cascode row is folded the same way beside them (side) or
-# kept whole above them (stack). -tap 1 puts the rails of the rows on the tap below
-# them instead of a track, and -share 1 lets each cascode row use the end dummy of
-# the mirror row beside it.
+# array in x and y. The cascode row is folded the same way beside them (side, which
+# auto takes) or kept whole above them (stack). -tap 1 puts the rails of the rows on
+# the tap below them instead of a track, and -share 1 lets each cascode row use the
+# end dummy of the mirror row beside it.
 #
 # Returns a dict with the cell, its outer box and {net {x1 y1 x2 y2}} of a metal1
 # stretch of each port, in internal units.
