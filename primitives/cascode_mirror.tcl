@@ -15,7 +15,8 @@ source [file join [file dirname [info script]] guard_ring.tcl]
 # array in x and y. The cascode row is folded the same way beside them (side, which
 # auto takes) or kept whole above them (stack). -tap 1 puts the rails of the rows on
 # the tap below them instead of a track, and -share 1 lets each cascode row use the
-# end dummy of the mirror row beside it.
+# end dummy of the mirror row beside it. Both also serve a single row, which is then
+# drawn as one line of the folded layout.
 #
 # Returns a dict with the cell, its outer box and {net {x1 y1 x2 y2}} of a metal1
 # stretch of each port, in internal units.
@@ -61,12 +62,9 @@ proc lp::cascode_mirror {cell type w l fingers cw cl args} {
         if {$value ni {0 1}} {
             lp::refuse $name $value "$name is 0 or 1"
         }
-        if {$value && $rows == 1} {
-            lp::refuse $name $value "$name needs -rows 2"
-        }
     }
-    if {$rows == 2} {
-        return [lp::folded_mirror $cell $type $w $l $fingers $cw $cl $opt]
+    if {$rows == 2 || [dict get $opt tap] || [dict get $opt share]} {
+        return [lp::folded_mirror $cell $type $w $l $fingers $cw $cl $rows $opt]
     }
 
     # PATTERNS
@@ -260,9 +258,10 @@ proc lp::second_row {pattern ratio} {
     return [string reverse $pattern]
 }
 
-# Two mirror rows and their cascodes in one ring, for lp::cascode_mirror -rows 2.
-# Rows in one line have their diffusion tops level, and a tap bar runs between lines.
-proc lp::folded_mirror {cell type w l fingers cw cl opt} {
+# One or two mirror rows and their cascodes in one ring, for lp::cascode_mirror -rows 2
+# or a single row on the tap or with a shared dummy. Rows in one line have their
+# diffusion tops level, and a tap bar runs between lines.
+proc lp::folded_mirror {cell type w l fingers cw cl rows opt} {
     set ratio [dict get $opt ratio]
     set cascode_fingers [dict get $opt cfingers]
     set diode [dict get $opt diode]
@@ -273,7 +272,7 @@ proc lp::folded_mirror {cell type w l fingers cw cl opt} {
         set $role [dict get $nets $role]
     }
     set base [string range $cell [string length lp_mirror_] end]
-    if {$fingers % 2} {
+    if {$fingers % $rows} {
         lp::refuse fingers $fingers "two rows need an even finger count"
     }
     set arrange [dict get $opt arrange]
@@ -283,7 +282,7 @@ proc lp::folded_mirror {cell type w l fingers cw cl opt} {
     if {$arrange eq "auto"} {
         set arrange side
     }
-    if {$arrange eq "side" && $cascode_fingers % 2} {
+    if {$arrange eq "side" && $cascode_fingers % $rows} {
         lp::refuse cfingers $cascode_fingers "cascodes beside two rows need an even finger count"
     }
     if {$share && $arrange ne "side"} {
@@ -294,21 +293,29 @@ proc lp::folded_mirror {cell type w l fingers cw cl opt} {
     }
 
     # PATTERNS
+    set per_row [expr {$fingers / $rows}]
     set half [string trim [dict get $opt pattern] D]
     if {$half eq ""} {
-        set half [lp::mirror_pattern [expr {$fingers / 2}] [expr {$fingers / 2 * $ratio}]]
+        set half [lp::mirror_pattern $per_row [expr {$per_row * $ratio}]]
     }
     set counts [lp::letter_counts $half]
-    if {[dict get $counts A] * 2 != $fingers || [dict get $counts B] * 2 != $fingers * $ratio} {
-        lp::refuse pattern $half "the first mirror row must hold [expr {$fingers / 2}] A and [expr {$fingers / 2 * $ratio}] B fingers"
+    if {[dict get $counts A] != $per_row || [dict get $counts B] != $per_row * $ratio} {
+        lp::refuse pattern $half "the first mirror row must hold $per_row A and [expr {$per_row * $ratio}] B fingers"
     }
-    set patterns [list D${half}D D[lp::second_row $half $ratio]D]
+    set patterns [list D${half}D]
+    if {$rows == 2} {
+        lappend patterns D[lp::second_row $half $ratio]D
+    }
     set chalf [string trim [dict get $opt cpattern] D]
     if {$arrange eq "side"} {
+        set cascode_per_row [expr {$cascode_fingers / $rows}]
         if {$chalf eq ""} {
-            set chalf [lp::mirror_pattern [expr {$cascode_fingers / 2}] [expr {$cascode_fingers / 2 * $ratio}]]
+            set chalf [lp::mirror_pattern $cascode_per_row [expr {$cascode_per_row * $ratio}]]
         }
-        set cpatterns [list $chalf [lp::second_row $chalf $ratio]]
+        set cpatterns [list $chalf]
+        if {$rows == 2} {
+            lappend cpatterns [lp::second_row $chalf $ratio]
+        }
     } else {
         if {$chalf eq ""} {
             set chalf [lp::mirror_pattern $cascode_fingers [expr {$cascode_fingers * $ratio}]]
@@ -321,25 +328,35 @@ proc lp::folded_mirror {cell type w l fingers cw cl opt} {
     }
 
     # ROWS
+    # Beside a wider mirror row the cascode drains go below, so the line grows no
+    # taller. Where they would reach below the mirror's tap, the cascode row goes on
+    # the tap too, and whichever row stands higher reaches down to the other's tap.
     set xa x_${in}
     set xb x_${out}
-    set devices [list A [list g $g s $rail d $xa] B [list g $g s $rail d $xb]]
-    set order [list -below [list $g $rail] -above [list $xa $xb]]
+    set offset [expr {[lp::grid w $w] - [lp::grid cw $cw]}]
+    set mirror_order [list -below [list $g $rail] -above [list $xa $xb]]
+    set cascode_order [list -below [list $vc $rail] -above [list $xa $xb $in $out]]
     if {$tap} {
-        set order [list -below [list $g] -above [list $xa $xb] -tap 1]
+        set mirror_order [list -below [list $g] -above [list $xa $xb] -tap 1]
     }
-    set mirrors {}
-    foreach pattern $patterns k {1 2} {
-        lappend mirrors [lp::device_row lp_row_${base}_mirror$k $type $w $l $pattern $devices -rail $rail {*}$order]
-    }
-    # Beside a wider mirror row the cascode drains go below, so the line grows no taller.
-    set devices [list A [list g $vc s $xa d $in] B [list g $vc s $xb d $out]]
-    set order [list -below [list $vc $rail] -above [list $xa $xb $in $out]]
     if {$arrange eq "side" && $cw < $w} {
-        set order [list -below [list $vc $rail $in $out] -above [list $xa $xb]]
-    } elseif {$arrange eq "stack" && $tap} {
-        set order [list -below [list $vc] -above [list $xa $xb $in $out] -tap 1]
+        set cascode_order [list -below [list $vc $rail $in $out] -above [list $xa $xb]]
     }
+    if {$tap && ($arrange eq "stack" || $offset + [lp::tap_edge 4] + 35 < [lp::tap_edge 1])} {
+        set cascode_order [list -below [list $vc] -above [list $xa $xb $in $out] -tap 1]
+        if {$arrange eq "side"} {
+            lappend mirror_order -drop [lp::um [expr {max(-$offset, 0)}]]
+            lappend cascode_order -drop [lp::um [expr {max($offset, 0)}]]
+        }
+    }
+    set devices [list A [list g $g s $rail d $xa] B [list g $g s $rail d $xb]]
+    set mirrors {}
+    set k 1
+    foreach pattern $patterns {
+        lappend mirrors [lp::device_row lp_row_${base}_mirror$k $type $w $l $pattern $devices -rail $rail {*}$mirror_order]
+        incr k
+    }
+    set devices [list A [list g $vc s $xa d $in] B [list g $vc s $xb d $out]]
     set cascodes {}
     set k 1
     foreach pattern $cpatterns {
@@ -350,7 +367,7 @@ proc lp::folded_mirror {cell type w l fingers cw cl opt} {
         } else {
             set pattern D${pattern}D
         }
-        lappend cascodes [lp::device_row lp_row_${base}_cascode$k $type $cw $cl $pattern $devices -rail $rail {*}$order {*}$open]
+        lappend cascodes [lp::device_row lp_row_${base}_cascode$k $type $cw $cl $pattern $devices -rail $rail {*}$cascode_order {*}$open]
         incr k
     }
 
@@ -373,8 +390,11 @@ proc lp::folded_mirror {cell type w l fingers cw cl opt} {
         set width [expr {max($mirror_width, $cascode_width)}]
         set mirror_x [expr {($width - $mirror_width) / 2}]
         set cascode_x [expr {($width - $cascode_width) / 2}]
-        set lines [list [list [list [lindex $mirrors 0] $mirror_x 0]] [list [list [lindex $mirrors 1] $mirror_x 0]] \
-            [list [list [lindex $cascodes 0] $cascode_x 0]]]
+        set lines {}
+        foreach mirror $mirrors {
+            lappend lines [list [list $mirror $mirror_x 0]]
+        }
+        lappend lines [list [list [lindex $cascodes 0] $cascode_x 0]]
     }
 
     # A line on the tap sits with its bottom on the ring or on the bar below it.
@@ -457,21 +477,23 @@ proc lp::folded_mirror {cell type w l fingers cw cl opt} {
     lassign [dict get $spans cascode1] cascode_left cascode_end
     lassign [dict get $spans mirror1] mirror_left mirror_end
     if {$arrange eq "side"} {
-        foreach k {1 2} {
+        for {set k 1} {$k <= $rows} {incr k} {
             foreach net [list $xa $xb] {
                 lassign [dict get $tracks mirror$k $net] y1 y2
                 lp::paint_box m1 $mirror_end $y1 $cascode_left $y2
             }
         }
-        set column [expr {$mirror_left + 60}]
-        foreach net [list $g $xa $xb] {
-            lp::link [dict get $tracks mirror1 $net] [dict get $tracks mirror2 $net] $column
-            incr column 120
-        }
-        set column [expr {$cascode_end - 60}]
-        foreach net [list $vc $in $out] {
-            lp::link [dict get $tracks cascode1 $net] [dict get $tracks cascode2 $net] $column
-            incr column -120
+        if {$rows == 2} {
+            set column [expr {$mirror_left + 60}]
+            foreach net [list $g $xa $xb] {
+                lp::link [dict get $tracks mirror1 $net] [dict get $tracks mirror2 $net] $column
+                incr column 120
+            }
+            set column [expr {$cascode_end - 60}]
+            foreach net [list $vc $in $out] {
+                lp::link [dict get $tracks cascode1 $net] [dict get $tracks cascode2 $net] $column
+                incr column -120
+            }
         }
         if {$diode} {
             set column [expr {$mirror_end + $gap / 2}]
@@ -483,11 +505,15 @@ proc lp::folded_mirror {cell type w l fingers cw cl opt} {
         }
     } else {
         set column [expr {max($mirror_left, $cascode_left) + 60}]
-        lp::link [dict get $tracks mirror1 $g] [dict get $tracks mirror2 $g] $column
+        if {$rows == 2} {
+            lp::link [dict get $tracks mirror1 $g] [dict get $tracks mirror2 $g] $column
+        }
         incr column 120
         foreach net [list $xa $xb] {
-            lp::link [dict get $tracks mirror1 $net] [dict get $tracks mirror2 $net] $column
-            lp::link [dict get $tracks mirror2 $net] [dict get $tracks cascode1 $net] $column
+            if {$rows == 2} {
+                lp::link [dict get $tracks mirror1 $net] [dict get $tracks mirror2 $net] $column
+            }
+            lp::link [dict get $tracks mirror$rows $net] [dict get $tracks cascode1 $net] $column
             incr column 120
         }
         if {$diode} {

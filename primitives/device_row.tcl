@@ -14,9 +14,10 @@ source [file join [file dirname [info script]] lib.tcl]
 # interconnect to a tap strip that the caller draws with its top edge at tap_edge, the
 # bottom of the returned box. With -open left the pattern has no dummy of its own at
 # its left end, because the row is placed one diffusion break to the right of another
-# row whose end dummy it shares.
+# row whose end dummy it shares. -drop lowers the tap by that many um below the row's
+# own, for a row that shares its tap with a taller neighbour.
 proc lp::device_row {cell type w l pattern nets args} {
-    set opt [lp::options {rail "" below {} above {} tap 0 open none} $args]
+    set opt [lp::options {rail "" below {} above {} tap 0 open none drop 0} $args]
     lp::check_cell cell $cell lp_row_
     lp::check_type type $type
     set width [lp::check_width w $w]
@@ -29,6 +30,13 @@ proc lp::device_row {cell type w l pattern nets args} {
     set open [dict get $opt open]
     if {$open ni {none left}} {
         lp::refuse open $open "open is none or left"
+    }
+    set drop [lp::grid drop [dict get $opt drop]]
+    if {$drop < 0} {
+        lp::refuse drop [dict get $opt drop] "the tap cannot rise into the row"
+    }
+    if {$drop && !$tap} {
+        lp::refuse drop [dict get $opt drop] "drop needs -tap 1"
     }
 
     # PATTERN
@@ -123,7 +131,7 @@ proc lp::device_row {cell type w l pattern nets args} {
 
     # The tap keeps 0.175 um from the lowest track, which clears metal1 and local
     # interconnect, and the rail reaches 0.3 um into it.
-    set tap_edge [expr {$y_below - $pitch * max([llength $below] - 1, 0) - $track - 35}]
+    set tap_edge [expr {[lp::tap_edge [llength $below]] - $drop}]
     set tap_reach [expr {$tap_edge - 60}]
 
     # FINGER PLACES
@@ -222,6 +230,12 @@ proc lp::device_row {cell type w l pattern nets args} {
         dict set found tap_edge $tap_edge
     }
     return $found
+}
+
+# The top of the tap below a row on the tap with count tracks below it, in internal
+# units from the bottom of the diffusion.
+proc lp::tap_edge {count} {
+    return [expr {-143 - 120 * max($count - 1, 0) - 60 - 35}]
 }
 
 # ends holds, for each finger, its choices of {left right} nets. Returns the choice

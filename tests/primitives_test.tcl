@@ -243,6 +243,23 @@ test row-tap {a rail on the tap has no track, and the tap lies 0.175 um below th
     list [dict keys [dict get $found tracks]] [dict get $found tap_edge] [lindex [dict get $found box] 1]
 } -result {{G X} -238 -238}
 
+test row-drop {a tap dropped by 1 um} -body {
+    set found [row n 1 1 DAD {A {g G s S d X}} -rail S -tap 1 -drop 1]
+    list [dict get $found tap_edge] [lindex [dict get $found box] 1]
+} -result {-438 -438}
+
+test row-drop-track {a dropped tap under a row whose rail has a track} -body {
+    row n 1 1 DAD $one -rail S -drop 1
+} -returnCodes error -match glob -result {parameter drop: drop needs -tap 1*}
+
+test row-drop-up {a tap raised into the row} -body {
+    row n 1 1 DAD $one -rail S -tap 1 -drop -0.5
+} -returnCodes error -match glob -result {parameter drop: the tap cannot rise into the row*}
+
+test row-drop-grid {a drop off the grid} -body {
+    row n 1 1 DAD $one -rail S -tap 1 -drop 0.001
+} -returnCodes error -match glob -result {parameter drop: not on the 5 nm grid*}
+
 test row-open-dummy {a row open at its left that starts with a dummy} -body {
     row n 1 4 DABD {A {g C s X d P} B {g C s Y d Q}} -rail S -open left
 } -returnCodes error -match glob -result {parameter pattern: a row open at its left starts with a device*}
@@ -298,13 +315,17 @@ test mirror-rows-pattern {a first row that does not hold half the fingers} -body
     mirror n 2 2 4 2 4 -rows 2 -cfingers 2 -pattern AAAB
 } -returnCodes error -match glob -result {parameter pattern: the first mirror row must hold 2 A*}
 
-test mirror-tap-one-row {a rail on the tap in one row} -body {
-    mirror n 2 2 4 2 4 -tap 1
-} -returnCodes error -match glob -result {parameter tap: tap needs -rows 2*}
+test mirror-tap-one-row {a rail on the tap in one row takes the rail track and the clearance, 0.825 um, off the height} -body {
+    set track [dict get [mirror n 2 2 4 2 4 -arrange side] outer]
+    set tap [dict get [mirror n 2 2 4 2 4 -tap 1] outer]
+    expr {([lindex $track 3] - [lindex $track 1]) - ([lindex $tap 3] - [lindex $tap 1])}
+} -result 165
 
-test mirror-share-one-row {a shared dummy in one row} -body {
-    mirror n 2 2 4 2 4 -share 1
-} -returnCodes error -match glob -result {parameter share: share needs -rows 2*}
+test mirror-share-one-row {a shared dummy in one row saves as much as in two} -body {
+    set apart [dict get [mirror p 4 2 4 2 4 -cfingers 2 -arrange side] outer]
+    set shared [dict get [mirror p 4 2 4 2 4 -cfingers 2 -share 1] outer]
+    expr {([lindex $apart 2] - [lindex $apart 0]) - ([lindex $shared 2] - [lindex $shared 0])}
+} -result 1116
 
 test mirror-share-stack {a shared dummy with the cascode row above} -body {
     mirror n 2 2 4 2 4 -rows 2 -arrange stack -share 1
@@ -320,9 +341,11 @@ test mirror-share {a shared dummy takes the cascode dummy and the gap, 5.58 um, 
     expr {([lindex $apart 2] - [lindex $apart 0]) - ([lindex $shared 2] - [lindex $shared 0])}
 } -result 1116
 
-test mirror-tap-below {a rail on the tap beside a cascode row that reaches lower} -body {
-    mirror n 2 2 4 4 4 -rows 2 -cfingers 2 -tap 1
-} -returnCodes error -match glob -result {parameter tap: the cascode row reaches below the tap*}
+test mirror-tap-below {mirror rows narrower than their cascodes reach down to the cascodes' tap} -body {
+    set narrow [dict get [mirror n 2 2 4 4 4 -rows 2 -cfingers 2 -tap 1] outer]
+    set level [dict get [mirror n 4 2 4 4 4 -rows 2 -cfingers 2 -tap 1] outer]
+    expr {([lindex $narrow 3] - [lindex $narrow 1]) - ([lindex $level 3] - [lindex $level 1])}
+} -result 0
 
 test mirror-tap {a rail on the tap beside a narrower cascode row, with the diode link} -body {
     dict get [mirror p 4 2 4 2 4 -rows 2 -cfingers 2 -tap 1 -diode 1] arrange
