@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] .. primitives cascode_mirror.tcl]
 
 set mirror [lp::cascode_mirror lp_mirror_path_neg p 18 20 8 12 8 -cfingers 2 \
-    -tap 1 -share 1 -clearance 0.3 \
+    -rows 2 -arrange side -tap 1 -share 1 -clearance 0.3 \
     -nets {g G vc VC in CE out IOUT rail VDD}]
 
 lp::start_cell path_neg
