@@ -37,6 +37,21 @@ join straight across the gap. The rail carries the sources, the dummies and the 
 mirror gate is a port of its own, because the potentiostat's paths drive it from the OTA,
 and `-diode 1` joins it to the input for a plain mirror.
 
+A long mirror can be folded with `-rows 2`. The second row is the first with A and B
+swapped (reversed for a ratio other than 1), so each device keeps its centre on the
+middle of the array in x and in y. The cascode row is folded the same way beside the
+mirror rows, or kept whole above them. Two options shorten the ring in one row or two:
+
+- With `-tap 1` the rail strips and dummy gates run down in local interconnect to the tap
+  below the row, and the rail needs no metal1 track. A mirror row narrower than its
+  cascode row (13.5 um against 16 um in `mirror_n`) reaches down to the cascode's tap.
+- With `-share 1` the cascode row beside a mirror row has no left dummy of its own. It
+  starts one diffusion break after the mirror row's end dummy.
+
+NMOS rows keep the default 0.4 um from their p-tap ring, because Magic's full rules ask
+for 0.37 um from MV n-diffusion to a p-tap (diff/tap.15b). PMOS rows may come 0.3 um from
+their n-tap ring.
+
 ## Common-centroid pair
 
 `lp::cc_pair` draws two device rows of equal length, ABBA... over BAAB..., so each device
@@ -76,6 +91,10 @@ inside each limit.
 | `pair_p` | PMOS pair, 10 fingers of 24/1 um a device (240 um2) | INP INN DA DB S VDD |
 | `res_array` | two halves of 16 strips of 1.41/40 um in series, ABBA order, about 152 kOhm a half | A1 A2 B1 B2 VSS |
 
+`mirror_n` is drawn in one row on the tap with a shared dummy, and `mirror_p` in two
+folded rows on the tap with shared dummies. These are the shapes of `path_pos` and
+`path_neg`, whose schematics are these mirrors.
+
 The mirror benches diode-connect G to IN and take the cascode gate from a replica of the
 cascode carrying the bench current on 0.25 V (`vrs`). That 0.25 V is the V_ds that the
 bias block must give the mirror devices.
@@ -106,19 +125,30 @@ took. The OTA and the loop must be checked against these gates.
 
 ### Figures
 
-From `signoff run signoff/primitives.toml` on the extracted cells, at the commit that
-added this note (the pair and resistor figures below come from the same run). The sigma is that of the signed copy error at 100 nA and 1.65 V
+From `signoff run signoff/primitives.toml --only drc,lvs,pex,spec` on the extracted cells,
+at the commit that last changed this table (the pair and resistor figures below come from
+the same run). The sigma is that of the signed copy error at 100 nA and 1.65 V
 (`copy_100n_pct`) over the 30 samples of the mismatch rows.
 
 | Figure | mirror_n | mirror_p | Limit |
 |---|---|---|---|
 | error_pct, worst corner | 0.0214 % (sf_hot) | 0.0635 % (fs_cold) | at most 0.5 % |
-| error_pct, 30 samples at tt | 1.09 % | 1.68 % | at most 2.5 % |
-| error_pct, 30 samples at ss_cold and fs_cold | 1.38 % | 2.07 % | at most 2.5 % (project row) |
-| rout_mohm, worst corner | 2,646 MOhm (sf_hot) | 3,783 MOhm (sf_hot) | at least 1,000 MOhm |
-| copy sigma at 100 nA, tt / ss_cold / fs_cold | 0.454 / 0.576 / 0.576 % | 0.633 / 0.781 / 0.782 % | recorded |
+| error_pct, 30 samples at tt | 0.84 % | 1.37 % | at most 2.5 % |
+| error_pct, 30 samples at ss_cold and fs_cold | 1.06 % | 1.70 % | at most 2.5 % (project row) |
+| rout_mohm, worst corner | 2,646 MOhm (sf_hot) | 3,785 MOhm (sf_hot) | at least 1,000 MOhm |
+| copy sigma at 100 nA, tt / ss_cold / fs_cold | 0.414 / 0.523 / 0.523 % | 0.571 / 0.703 / 0.705 % | recorded |
 | sub_rise_pct, tt | 0.0129 % | 0.0325 % | recorded |
-| area | 10,519 um2 | 10,415 um2 | |
+| box | 451.69 by 21.59 um, 9,752 um2 | 232.29 by 43.90 um, 10,198 um2 | |
+
+The kit's mismatch has no term for position, so a new layout of the same schematic moves
+the mismatch figures only because its extracted netlist lists the devices and dummies in
+another order, and each device takes another draw. The one-row drawing of `mirror_p`
+(411.78 by 22.58 um, 9,298 um2) failed the cold row with 2.59 % at fs_cold on the fixed
+seed. Over eight seeds (`signoff sim signoff/primitives.toml mirror_p --corner
+ss_cold,fs_cold --samples 30 --seed N`) the one-row and the two-row drawings each failed
+the row on one seed, and the ss_cold sigma ranged from 0.63 % to 0.95 %, 0.77 % on
+average. The PMOS sizing therefore meets the 2.5 % row with little margin, whichever way
+it is drawn.
 
 `sub_rise_pct` is the rise of the output current at 100 nA over the volt in which the copy
 cascode reaches its largest V_ds (1.65 V to 2.65 V for NMOS, 1.65 V to 0.65 V for PMOS).
@@ -189,10 +219,13 @@ It checks containment only. Diffusion drawn inside a ring cell, the 15 um tap di
 the well margin and the ring's net are not checked, and a ring built from several cells
 reads as open.
 
-The mirrors' rings are long and thin. The same formula gives 56.7 Ohm for `lp_ring_n`
-(468.9 um by 22.0 um) and 51.4 Ohm for `lp_ring_p`. No row of the specification applies to
-them, but a block that sends substrate current through them, or a folded mirror, would
-need a wider strap.
+The mirrors' rings are long. The same formula gives 54.6 Ohm for `lp_ring_n` (451.3 um by
+21.2 um) and 31.7 Ohm for `lp_ring_p` (231.6 um by 43.2 um). No row of the specification
+applies to them, but a block that sends substrate current through them would need a
+wider strap. With `-tap 1` the mirror sources return through the ring. In `mirror_n` at
+1 uA a device, 2 uA spread along about 105 Ohm of the lower side gives at most 0.1 mV
+along the row. The common centroid cancels the linear part, and the rest, about 3 uV
+between A and B, moves the copy by less than 0.01 % at 23 per volt.
 
 ## Logic cells
 
