@@ -342,7 +342,8 @@ proc lp::folded_mirror {cell type w l fingers cw cl rows opt} {
     if {$arrange eq "side" && $cw < $w} {
         set cascode_order [list -below [list $vc $rail $in $out] -above [list $xa $xb]]
     }
-    if {$tap && ($arrange eq "stack" || $offset + [lp::tap_edge 4] + 35 < [lp::tap_edge 1])} {
+    set cascode_low [expr {$offset + [lp::tap_edge 4] + 35}]   ;# lowest drain track
+    if {$tap && ($arrange eq "stack" || $cascode_low < [lp::tap_edge 1])} {
         set cascode_order [list -below [list $vc] -above [list $xa $xb $in $out] -tap 1]
         if {$arrange eq "side"} {
             lappend mirror_order -drop [lp::um [expr {max(-$offset, 0)}]]
