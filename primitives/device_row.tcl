@@ -7,8 +7,15 @@ source [file join [file dirname [info script]] lib.tcl]
 # across the whole row: gate nets below, the rest above unless listed in -below.
 # Neighbouring fingers that share no net get a break in the diffusion.
 #
-# Returns a dict with the cell, its box, the diffusion box and {net {y1 y2}} of the
-# tracks, all in internal units (5 nm).
+# With -ends bare a pattern may start and end on a device, for fingers that match
+# nothing. A net listed in -inner joins two neighbouring fingers in the diffusion alone,
+# as inside a series stack, and gets no contact or track. A net given a level in -levels,
+# as {net level ...}, gets its track on that level above the row (0 nearest the
+# diffusion) and only from its first strip to its last, so that nets which do not
+# overlap can share a level. The other tracks above lie on the levels over these.
+#
+# Returns a dict with the cell, its box, the diffusion box, {net {y1 y2}} of the
+# tracks and {net {x1 x2}} of their spans, all in internal units (5 nm).
 #
 # With -tap 1 the rail has no track. Its strips and dummy gates run down in local
 # interconnect to a tap strip that the caller draws with its top edge at tap_edge, the
@@ -17,7 +24,7 @@ source [file join [file dirname [info script]] lib.tcl]
 # row whose end dummy it shares. -drop lowers the tap by that many um below the row's
 # own, for a row that shares its tap with a taller neighbour.
 proc lp::device_row {cell type w l pattern nets args} {
-    set opt [lp::options {rail "" below {} above {} tap 0 open none drop 0} $args]
+    set opt [lp::options {rail "" below {} above {} ends dummy inner {} levels {} tap 0 open none drop 0} $args]
     lp::check_cell cell $cell lp_row_
     lp::check_type type $type
     set width [lp::check_width w $w]
@@ -40,13 +47,17 @@ proc lp::device_row {cell type w l pattern nets args} {
     }
 
     # PATTERN
+    set outer [dict get $opt ends]
+    if {$outer ni {dummy bare}} {
+        lp::refuse ends $outer "ends is dummy or bare"
+    }
     if {$open eq "left"} {
         if {[string index $pattern 0] eq "D"} {
             lp::refuse pattern $pattern "a row open at its left starts with a device"
         }
-        lp::check_pattern D$pattern $nets finger {g s d}
+        lp::check_pattern D$pattern $nets finger {g s d} $outer
     } else {
-        lp::check_pattern $pattern $nets finger {g s d}
+        lp::check_pattern $pattern $nets finger {g s d} $outer
     }
     if {[string first D $pattern] >= 0 && $rail eq ""} {
         lp::refuse rail $rail "dummy fingers need a rail net"
@@ -85,6 +96,12 @@ proc lp::device_row {cell type w l pattern nets args} {
         set below [lsearch -all -inline -not -exact $below $rail]
         set skip [list $rail]
     }
+    set inner [dict get $opt inner]
+    foreach net $inner {
+        if {$net in $gates || $net in $below || $net in $above} {
+            lp::refuse inner $inner "net $net needs a track"
+        }
+    }
     foreach net $gates {
         if {$net ni $below && $net ni $above && $net ni $skip} {
             lappend below $net
@@ -92,7 +109,7 @@ proc lp::device_row {cell type w l pattern nets args} {
     }
     foreach pair $chosen {
         foreach net $pair {
-            if {$net ni $below && $net ni $above && $net ni $skip} {
+            if {$net ni $below && $net ni $above && $net ni $skip && $net ni $inner} {
                 lappend above $net
             }
         }
@@ -106,6 +123,18 @@ proc lp::device_row {cell type w l pattern nets args} {
         if {$net in $above} {
             lp::refuse below $below "net $net is both below and above"
         }
+    }
+    set levels [dict get $opt levels]
+    if {[llength $levels] % 2} {
+        lp::refuse levels $levels "levels is a dict of net and level"
+    }
+    set first_free 0
+    dict for {net level} $levels {
+        if {$net ni $above} {
+            lp::refuse levels $levels "net $net has no track above the row"
+        }
+        lp::check_count levels $level 0 100
+        set first_free [expr {max($first_free, $level + 1)}]
     }
 
     set sd 58           ;# source/drain strip: 0.17 um contact and 0.06 um to each gate
@@ -122,11 +151,15 @@ proc lp::device_row {cell type w l pattern nets args} {
         dict set tracks $net [list [expr {$top - $track}] $top]
         incr k
     }
-    set k 0
+    set k $first_free
     foreach net $above {
-        set bottom [expr {$y_above + $pitch * $k}]
+        if {[dict exists $levels $net]} {
+            set bottom [expr {$y_above + $pitch * [dict get $levels $net]}]
+        } else {
+            set bottom [expr {$y_above + $pitch * $k}]
+            incr k
+        }
         dict set tracks $net [list $bottom [expr {$bottom + $track}]]
-        incr k
     }
 
     # The tap keeps 0.175 um from the lowest track, which clears metal1 and local
@@ -142,6 +175,7 @@ proc lp::device_row {cell type w l pattern nets args} {
     set x 0
     set start 0
     set previous ""
+    set shared {}
     foreach pair $chosen gate $gates {
         lassign $pair left right
         if {$previous ne "" && $previous ne $left} {
@@ -149,6 +183,9 @@ proc lp::device_row {cell type w l pattern nets args} {
             lappend islands [list $start [expr {$x + $sd}]]
             set x [expr {$x + $sd + $gap}]
             set start $x
+        }
+        if {$previous eq $left} {
+            lappend shared $left
         }
         lappend strips [list $x $left]
         set x [expr {$x + $sd}]
@@ -159,6 +196,31 @@ proc lp::device_row {cell type w l pattern nets args} {
     lappend strips [list $x $previous]
     set x_end [expr {$x + $sd}]
     lappend islands [list $start $x_end]
+    foreach net $inner {
+        if {[llength [lsearch -all -index 1 $strips $net]] != 1 || $net ni $shared} {
+            lp::refuse inner $inner "net $net is not one strip shared by two fingers"
+        }
+    }
+
+    # TRACK SPANS
+    # Tracks on one level keep the 0.14 um metal1 spacing.
+    set spans {}
+    dict for {net span} $tracks {
+        dict set spans $net [list 0 $x_end]
+    }
+    dict for {net level} $levels {
+        set xs [lmap strip [lsearch -all -inline -exact -index 1 $strips $net] {lindex $strip 0}]
+        dict set spans $net [list [tcl::mathfunc::min {*}$xs] [expr {[tcl::mathfunc::max {*}$xs] + $sd}]]
+    }
+    dict for {net level} $levels {
+        lassign [dict get $spans $net] a1 a2
+        dict for {other other_level} $levels {
+            lassign [dict get $spans $other] b1 b2
+            if {$other ne $net && $other_level == $level && $a1 < $b2 + 28 && $b1 < $a2 + 28} {
+                lp::refuse levels $levels "nets $net and $other overlap on level $level"
+            }
+        }
+    }
 
     if {$type eq "n"} {
         set diffusion mvndiff
@@ -192,6 +254,9 @@ proc lp::device_row {cell type w l pattern nets args} {
     # SOURCE AND DRAIN STRIPS
     foreach strip $strips {
         lassign $strip sx net
+        if {$net in $inner} {
+            continue
+        }
         set cx [expr {$sx + $sd / 2}]
         lp::paint_box $contact [expr {$cx - 17}] 12 [expr {$cx + 17}] [expr {$width - 12}]
         if {$net in $skip} {
@@ -210,8 +275,9 @@ proc lp::device_row {cell type w l pattern nets args} {
     # TRACKS
     dict for {net span} $tracks {
         lassign $span t1 t2
-        lp::paint_box m1 0 $t1 $x_end $t2
-        lp::label_box $net m1 0 $t1 $x_end $t2
+        lassign [dict get $spans $net] s1 s2
+        lp::paint_box m1 $s1 $t1 $s2 $t2
+        lp::label_box $net m1 $s1 $t1 $s2 $t2
     }
 
     if {$tap} {
@@ -220,11 +286,11 @@ proc lp::device_row {cell type w l pattern nets args} {
         set y_low [lindex [dict get $tracks [lindex $below end]] 0]
     }
     set y_high [expr {$width + $endcap}]
-    if {[llength $above]} {
-        set y_high [lindex [dict get $tracks [lindex $above end]] 1]
+    foreach net $above {
+        set y_high [expr {max($y_high, [lindex [dict get $tracks $net] 1])}]
     }
     set found [dict create cell $cell type $type box [list 0 $y_low $x_end $y_high] \
-        diffusion [list 0 0 $x_end $width] tracks $tracks below $below above $above \
+        diffusion [list 0 0 $x_end $width] tracks $tracks spans $spans below $below above $above \
         fingers [llength $fingers] breaks [expr {[llength $islands] - 1}]]
     if {$tap} {
         dict set found tap_edge $tap_edge
