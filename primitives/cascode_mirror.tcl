@@ -38,6 +38,10 @@ proc lp::cascode_mirror {cell type w l fingers cw cl args} {
     if {$cascode_length < 800} {
         lp::refuse cl $cl "a cascode shorter than 4 um carries too much substrate current"
     }
+    # Magic's full rules keep MV n-diffusion 0.37 um from a p-tap (diff/tap.15b).
+    if {$type eq "n" && [lp::grid clearance [dict get $opt clearance]] < 74} {
+        lp::refuse clearance [dict get $opt clearance] "NMOS rows keep 0.37 um from their p-tap ring"
+    }
     set fingers [lp::check_count fingers $fingers 1 200]
     set ratio [lp::check_count ratio [dict get $opt ratio] 1 16]
     set cascode_fingers [lp::check_count cfingers [dict get $opt cfingers] 1 50]

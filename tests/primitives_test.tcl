@@ -266,6 +266,14 @@ test mirror-nets {nets without a rail} -body {
     mirror n 2 2 4 2 4 -nets {g G vc VC in IN out OUT}
 } -returnCodes error -match glob -result {parameter nets: no rail net*}
 
+test mirror-clearance-under {an NMOS mirror 0.365 um from its ring} -body {
+    mirror n 2 2 4 2 4 -clearance 0.365
+} -returnCodes error -match glob -result {parameter clearance: NMOS rows keep 0.37 um*}
+
+test mirror-clearance-min {an NMOS mirror 0.37 um from its ring} -body {
+    dict get [mirror n 2 2 4 2 4 -clearance 0.37] arrange
+} -result side
+
 test mirror-diode {a diode flag that is not 0 or 1} -body {
     mirror n 2 2 4 2 4 -diode yes
 } -returnCodes error -match glob -result {parameter diode:*}
