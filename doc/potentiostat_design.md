@@ -54,10 +54,9 @@ sigma at 100 nA is 0.44 % at tt and 0.51 % at -40 C (100 schematic samples).
 | OTA input pairs | 24/1 um PMOS, 24/1.15 um NMOS | 240 um2 and 110 um2 a device | 10 and 4 fingers |
 
 The matched devices alone hold 14,700 um2 of gate, and dummies at L = 20 um add about a
-quarter to the mirror rows. The drawn mirror instances measure 9,752 um2 (`mirror_n`,
-one row on the tap) and 10,198 um2 (`mirror_p`, two folded rows), against 4,000 um2 and
-4,600 um2 in the plan's area table, so the core area row of 36,000 um2 is at risk before
-the floorplan is drawn.
+quarter to the mirror rows. The drawn mirror instances measure 10,814 um2 (`mirror_n`)
+and 10,198 um2 (`mirror_p`), both in two folded rows, against 4,000 um2 and 4,600 um2 in
+the plan's area table. The floorplan note gives the core this leads to.
 
 ### Return mirror layout
 

@@ -111,8 +111,8 @@ inside each limit.
 | `pair_p` | PMOS pair, 10 fingers of 24/1 um a device (240 um2) | INP INN DA DB S VDD |
 | `res_array` | two halves of 16 strips of 1.41/40 um in series, ABBA order, about 152 kOhm a half | A1 A2 B1 B2 VSS |
 
-`mirror_n` is drawn in one row on the tap with a shared dummy, and `mirror_p` in two
-folded rows on the tap with shared dummies. These are the shapes of `path_pos` and
+`mirror_n` and `mirror_p` are both drawn in two folded rows on the tap with shared
+dummies. These are the shapes of `path_pos` and
 `path_neg`, whose schematics are these mirrors.
 
 The mirror benches diode-connect G to IN and take the cascode gate from a replica of the
@@ -152,17 +152,19 @@ the same run). The sigma is that of the signed copy error at 100 nA and 1.65 V
 
 | Figure | mirror_n | mirror_p | Limit |
 |---|---|---|---|
-| error_pct, worst corner | 0.0214 % (sf_hot) | 0.0635 % (fs_cold) | at most 0.5 % |
-| error_pct, 30 samples at tt | 0.84 % | 1.37 % | at most 2.5 % |
-| error_pct, 30 samples at ss_cold and fs_cold | 1.06 % | 1.70 % | at most 2.5 % (project row) |
+| error_pct, worst corner | 0.0243 % (sf_hot) | 0.0635 % (fs_cold) | at most 0.5 % |
+| error_pct, 30 samples at tt | 1.19 % | 1.37 % | at most 2.5 % |
+| error_pct, 30 samples at ss_cold and fs_cold | 1.50 % | 1.70 % | at most 2.5 % (project row) |
 | rout_mohm, worst corner | 2,646 MOhm (sf_hot) | 3,785 MOhm (sf_hot) | at least 1,000 MOhm |
-| copy sigma at 100 nA, tt / ss_cold / fs_cold | 0.414 / 0.523 / 0.523 % | 0.571 / 0.703 / 0.705 % | recorded |
+| copy sigma at 100 nA, tt / ss_cold / fs_cold | 0.559 / 0.708 / 0.708 % | 0.571 / 0.703 / 0.705 % | recorded |
 | sub_rise_pct, tt | 0.0129 % | 0.0325 % | recorded |
-| box | 451.69 by 21.59 um, 9,752 um2 | 232.29 by 43.90 um, 10,198 um2 | |
+| box | 256.20 by 42.21 um, 10,814 um2 | 232.29 by 43.90 um, 10,198 um2 | |
 
 The kit's mismatch has no term for position, so a new layout of the same schematic moves
 the mismatch figures only because its extracted netlist lists the devices and dummies in
-another order, and each device takes another draw. The one-row drawing of `mirror_p`
+another order, and each device takes another draw. The one-row drawing of `mirror_n`
+(451.69 by 21.59 um, 9,752 um2) gave 0.84 % at tt and 1.06 % cold, with a sigma of
+0.41 % to 0.52 %, and the two-row drawing above 1.19 % and 1.50 %. The one-row drawing of `mirror_p`
 (411.78 by 22.58 um, 9,298 um2) failed the cold row with 2.59 % at fs_cold on the fixed
 seed. Over eight seeds (`signoff sim signoff/primitives.toml mirror_p --corner
 ss_cold,fs_cold --samples 30 --seed N`) the one-row and the two-row drawings each failed
@@ -239,12 +241,12 @@ It checks containment only. Diffusion drawn inside a ring cell, the 15 um tap di
 the well margin and the ring's net are not checked, and a ring built from several cells
 reads as open.
 
-The mirrors' rings are long. The same formula gives 54.6 Ohm for `lp_ring_n` (451.3 um by
-21.2 um) and 31.7 Ohm for `lp_ring_p` (231.6 um by 43.2 um). No row of the specification
+The mirrors' rings are long. The same formula gives 34.3 Ohm for `lp_ring_n` (255.8 um by
+41.8 um) and 31.7 Ohm for `lp_ring_p` (231.6 um by 43.2 um). No row of the specification
 applies to them, but a block that sends substrate current through them would need a
-wider strap. With `-tap 1` the mirror sources return through the ring. In `mirror_n` at
-1 uA a device, 2 uA spread along about 105 Ohm of the lower side gives at most 0.1 mV
-along the row. The common centroid cancels the linear part, and the rest, about 3 uV
+wider strap. With `-tap 1` the mirror sources return through the ring. In the one-row `mirror_n`
+at 1 uA a device, 2 uA spread along about 105 Ohm of the lower side gave at most 0.1 mV
+along the row, and each folded row is about half as long. The common centroid cancels the linear part, and the rest, about 3 uV
 between A and B, moves the copy by less than 0.01 % at 23 per volt.
 
 ## Logic cells
