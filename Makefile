@@ -2,7 +2,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PYTHON = $(PYTHON_EXE)
 CELLS = ring_ptap ring_nwell mirror_n mirror_p pair_n pair_p res_array path_pos path_neg rm
 LOGIC_CELLS = logic_inv logic_nand2 logic_nor2 logic_dffr
-BLOCKS =
+BLOCKS = ota
 PRIMITIVES = $(wildcard primitives/*.tcl)
 GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
