@@ -208,6 +208,13 @@ proc at {row net {a 0} {b 1}} {
     error "row [dict get $row cell] is in no line"
 }
 
+# A pin whose via stack is to stand off the middle of its track, so that the two
+# branches of a matched pair are tapped at mirrored places.
+proc aside {pin offset} {
+    lassign $pin x1 y1 x2 y2
+    return [list $x1 $y1 $x2 $y2 m1 $offset]
+}
+
 # A pair's track, clear of its metal2 columns at the left end.
 proc pair_pin {pair place net upper} {
     global pair_rise
@@ -279,10 +286,10 @@ set port_INP [ota::net INP 670 [list [pair_pin $pair_n $n_at INP 0] [pair_pin $p
 set port_INN [ota::net INN 6439 [list [pair_pin $pair_n $n_at INN 1] [pair_pin $pair_p $p_at INN 1]]]
 ota::net TN 6120 [list [pair_pin $pair_n $n_at TN 0] [at $tail_n TN 0 0.1]]
 ota::net TP 8912 [list [pair_pin $pair_p $p_at TP 1] [at $tail_p TP 0 0.1]]
-ota::net X1 4000 [list [pair_pin $pair_p $p_at X1 0] [at $cascode_n X1] [at $fold X1]]
-ota::net X2 4160 [list [pair_pin $pair_p $p_at X2 0] [at $cascode_n X2] [at $fold X2]]
-ota::net Y1 10440 [list [pair_pin $pair_n $n_at Y1 1] [at $cascode_p Y1] [at $tops Y1]]
-ota::net Y2 10600 [list [pair_pin $pair_n $n_at Y2 1] [at $cascode_p Y2] [at $tops Y2]]
+ota::net X1 4000 [list [pair_pin $pair_p $p_at X1 0] [aside [at $cascode_n X1] 160] [aside [at $fold X1] -80]]
+ota::net X2 4160 [list [pair_pin $pair_p $p_at X2 0] [aside [at $cascode_n X2] -160] [aside [at $fold X2] 80]]
+ota::net Y1 10440 [list [pair_pin $pair_n $n_at Y1 1] [aside [at $cascode_p Y1] 160] [aside [at $tops Y1] -80]]
+ota::net Y2 10600 [list [pair_pin $pair_n $n_at Y2 1] [aside [at $cascode_p Y2] -160] [aside [at $tops Y2] 80]]
 ota::net Z1 3360 [list [at $cascode_p Z1] [at $cascode_n Z1] [at $fold Z1] [at $switch_n Z1]]
 
 # Bias lines

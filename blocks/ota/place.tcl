@@ -159,18 +159,22 @@ proc ota::clear {net x y ty from} {
     return 1
 }
 
-# A net on one metal3 trunk at y. Each pin is {x1 y1 x2 y2 [m1|m2]}, a stretch of
-# its track, level or upright. The pin takes the free place nearest the middle of
-# the stretch, on a 0.4 um step, and rises on metal4 to the trunk. Returns the places.
+# A net on one metal3 trunk at y. Each pin is {x1 y1 x2 y2 [m1|m2] [offset]}, a
+# stretch of its track, level or upright. The pin takes the free place nearest the
+# middle of the stretch (moved by offset), on a 0.4 um step, and rises on metal4 to
+# the trunk. Returns the places.
 proc ota::net {net y pins} {
     set xs {}
     foreach pin $pins {
-        lassign $pin x1 y1 x2 y2 from
+        lassign $pin x1 y1 x2 y2 from offset
         if {$from eq ""} {
             set from m1
         }
+        if {$offset eq ""} {
+            set offset 0
+        }
         set level [expr {$x2 - $x1 >= $y2 - $y1}]
-        set mx [expr {($x1 + $x2) / 2}]
+        set mx [expr {($x1 + $x2) / 2 + $offset}]
         set my [expr {($y1 + $y2) / 2}]
         if {!$level && $y - 50 >= $y1 && $y + 50 <= $y2} {
             set my $y
