@@ -110,6 +110,56 @@ The gate load is larger than the plan assumed. Each mirror device has C_gg of 5.
 1.15 uA and -40 C, so the OTA drives about 10.3 pF plus the switch, and its bench uses
 11 pF. g_d at 1.15 uA and ss_cold is 24.7 uS (MN5) and 21.4 uS (MP1).
 
+### OTA layout
+
+`blocks/ota/layout.tcl` draws the cell from two `cc_pair` instances, device rows and one
+`res_array` instance. The input pairs stand in a column at the left, the NMOS pair
+outermost. To their right, five lines of rows are stacked, each in a ring of its own:
+
+| Line | Rows | Ring |
+|---|---|---|
+| A (top) | PMOS cascodes and top sources | n-well |
+| B | PMOS tail and bias | n-well |
+| C | NMOS tail | p-tap |
+| D | folding branch and NMOS bias | p-tap |
+| E (bottom) | gain return array turned on its side, enable gates, NMOS steering switch | mixed |
+
+The top sources of both branches share one row whose pattern reads the same from either
+end, so TB1 and TB2 (and TX1 and TX2) have one centroid, and the folded branches are
+tapped at mirrored places on their rows. Each net runs on one metal3 trunk over the
+diffusion, and the build stops with both nets named if a route would touch another net's
+metal3 or metal4.
+
+The box is 239.7 x 66.3 um (15,900 um2), against the floorplan's first estimate of
+250 x 48.4 um and 5,000 um2 in the plan's area table. The schematic holds 3,893 um2 of
+gate and 280 um2 of resistor body, so the fill is 0.26. The pair column (about 60 um)
+and the five lines (18.7, 12.9, 7.6, 15.0 and 11.0 um) set the height.
+
+The ota bench gives these worst figures on the extracted cell (`signoff sim
+signoff/potentiostat.toml ota -j 1`) and on the schematic (the same with `--schematic`).
+The extraction adds wiring capacitance only (1,985 fF), so the DC figures agree exactly.
+
+| Row | Limit | Extracted | Schematic | Where |
+|---|---|---|---|---|
+| ota_gain_least | at least 47 dB | 47.0018 dB | 47.0018 dB | ff_hot, NMOS pair, OUT at 2.8 V |
+| ota_gain_most | at most 53 dB | 52.73 dB | 52.73 dB | ss_cold |
+| ota_gota | at least 200 uS | 224.9 uS | 224.9 uS | ff_hot |
+| ota_supply_current | at most 60 uA | 46.35 uA | 46.35 uA | ff_hot |
+| ota_powerdown_current | at most 100 nA | 1.96 nA | 1.93 nA | sf_hot |
+| ota_offset_pos_mc | within 6 mV | -4.00 mV (sample 16) | -3.04 mV (sample 27) | ss_cold |
+| ota_offset_neg_mc | within 6 mV | 4.43 mV (sample 7) | 3.67 mV (sample 21) | ss_cold |
+
+The offsets differ only in which draw lands on which device, since the extracted netlist
+lists its devices in another order. Over 100 samples at tt the sigma is 1.40 mV extracted
+against 1.25 mV on the schematic (PMOS pair) and 1.37 mV against 1.34 mV (NMOS pair),
+within the spread of 100 samples. At tt the unity-gain frequency falls from 3.88 MHz to
+3.82 MHz and the OTA pole from 12.63 kHz to 12.54 kHz.
+
+As a second simulation of wire resistance, one run with the resistance extracted as well
+(25,305 resistors) at ff_hot meets every row, with the least gain at 47.009 dB. Such a
+run takes about 15 CPU minutes, so the rows are held on the capacitance-only extraction.
+The least gain clears its row by only 0.002 dB at ff_hot, a margin set by the schematic.
+
 ## Bias
 
 The reference is a beta multiplier (K = 8, 10/2 um NMOS, 4/8 um PMOS mirror) whose loop
