@@ -28,7 +28,8 @@ build/gds/%.gds: blocks/%/layout.tcl blocks/lib.tcl $(PRIMITIVES)
 # doc/floorplan.png is the committed copy.
 floorplan: layout
 	@mkdir -p build/floorplan
-	$(PYTHON) blocks/potentiostat/floorplan.py blocks/potentiostat/floorplan.toml --picture build/floorplan/floorplan.png
+	$(PYTHON) blocks/potentiostat/floorplan.py blocks/potentiostat/floorplan.toml --search 5 \
+		--picture build/floorplan/floorplan.png
 
 # NETLISTS
 # The instance schematics are SPICE files under cells/, read as they are. The mode

@@ -101,6 +101,60 @@ class FloorplanTest(unittest.TestCase):
             "core 12.00 x 4.00 um",
         )
 
+    def run_search(self, text, shelves):
+        plan = os.path.join(self.folder.name, "plan.toml")
+        with open(plan, "w") as handle:
+            handle.write(HEAD + text)
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            code = floorplan.main([plan, "--gds", self.gds, "--search", str(shelves)])
+        return code, out.getvalue()
+
+    # One tall block and two flat ones of its width: a shelf each is least with three
+    # shelves allowed (100 x 72), one shelf with one allowed (306 x 50).
+    TALL_AND_FLAT = (
+        '[[block]]\nname = "tall"\nring = "mixed"\n[[block]]\nname = "flat1"\nring = "mixed"\n'
+        '[[block]]\nname = "flat2"\nring = "mixed"\n[[shelf]]\nblocks = ["tall", "flat1", "flat2"]\n'
+    )
+
+    def test_search_least_core(self):
+        self.draw("tall", 100, 50)
+        self.draw("flat1", 100, 5)
+        self.draw("flat2", 100, 5)
+        code, out = self.run_search(self.TALL_AND_FLAT, 3)
+        self.assertEqual(code, 0, out)
+        self.assertIn("search: least core 100.00 x 72.00 um = 7200 um2 on 3 shelves", out)
+        self.assertIn("core 306.00 x 50.00 um = 15300 um2", out)
+        code, out = self.run_search(self.TALL_AND_FLAT, 1)
+        self.assertIn("search: least core 306.00 x 50.00 um = 15300 um2 on 1 shelves", out)
+
+    # The least is found whichever block the plan lists first.
+    def test_search_either_order(self):
+        self.draw("tall", 100, 50)
+        self.draw("flat1", 100, 5)
+        self.draw("flat2", 100, 5)
+        reordered = self.TALL_AND_FLAT.replace('["tall", "flat1", "flat2"]', '["flat2", "flat1", "tall"]')
+        for text in (self.TALL_AND_FLAT, reordered):
+            code, out = self.run_search(text, 3)
+            self.assertIn("= 7200 um2 on 3 shelves", out)
+
+    # Two p-tap blocks stand together on their shelf, so they share a ring side.
+    def test_search_keeps_ring_kinds_together(self):
+        self.draw("a", 10, 10)
+        self.draw("b", 10, 10)
+        self.draw("c", 10, 10)
+        code, out = self.run_search(
+            '[[block]]\nname = "a"\nring = "ptap"\n[[block]]\nname = "b"\nring = "mixed"\n'
+            '[[block]]\nname = "c"\nring = "ptap"\n[[shelf]]\nblocks = ["a", "b", "c"]\n', 1)
+        self.assertIn("search: least core 31.70 x 10.00 um", out)
+        self.assertIn("search: shelf 1: a, c, b", out)
+
+    def test_search_needs_a_shelf(self):
+        self.draw("a", 10, 10)
+        code, out = self.run_search('[[block]]\nname = "a"\nring = "ptap"\n[[shelf]]\nblocks = ["a"]\n', 0)
+        self.assertEqual(code, 1, out)
+        self.assertIn("floorplan: FAIL: search", out)
+
     def assertFails(self, text, says):
         code, out = self.run_plan(text)
         self.assertEqual(code, 1, out)

@@ -112,6 +112,44 @@ def place(plan, blocks):
     return width, y
 
 
+def partitions(names, most):
+    """Every way to split names into at most most shelves, each split once."""
+    def grow(index, shelves):
+        if index == len(names):
+            yield [list(shelf) for shelf in shelves]
+            return
+        for shelf in shelves:
+            shelf.append(names[index])
+            yield from grow(index + 1, shelves)
+            shelf.pop()
+        if len(shelves) < most:
+            shelves.append([names[index]])
+            yield from grow(index + 1, shelves)
+            shelves.pop()
+    yield from grow(0, [])
+
+
+def search(plan, blocks, most):
+    """The shelves of least core area. Blocks of one ring kind stand together on a shelf,
+    so that they share their ring sides; shelves go tallest first."""
+    if isinstance(most, bool) or not isinstance(most, int) or most < 1:
+        raise CheckError(f"search: the number of shelves is a whole number from 1 ({most!r})")
+    order = {kind: index for index, kind in enumerate(RING_KINDS)}
+    best = None
+    for shelves in partitions(sorted(blocks), most):
+        arranged = []
+        for shelf in shelves:
+            shelf.sort(key=lambda name: (order[blocks[name].ring], name))
+            arranged.append(shelf)
+        arranged.sort(key=lambda shelf: (-max(blocks[name].height for name in shelf), shelf))
+        trial = dict(plan, shelf=[{"blocks": shelf} for shelf in arranged])
+        width, height = place(trial, blocks)
+        area = width * height
+        if best is None or area < best[0] - 1e-9:
+            best = (area, width, height, arranged)
+    return best
+
+
 # Layers drawn in the picture: {(layer, datatype): (colour, stipple)}, and the marks
 # that the script adds for outlines and labels.
 STYLE = {
@@ -186,6 +224,8 @@ def main(argv=None):
     parser.add_argument("plan")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--picture", help="a PNG of the floorplan, with the drawn blocks' layers")
+    parser.add_argument("--search", type=int, metavar="SHELVES",
+                        help="also print the shelves of least core over every split into at most SHELVES")
     args = parser.parse_args(argv)
     try:
         with open(args.plan, "rb") as handle:
@@ -209,6 +249,17 @@ def main(argv=None):
     area = width * height
     print(f"sum of boxes {boxes:.0f} um2")
     print(f"core {width:.2f} x {height:.2f} um = {area:.0f} um2 against {limit:.0f} um2")
+    if args.search is not None:
+        try:
+            least, least_width, least_height, shelves = search(plan, blocks, args.search)
+        except CheckError as error:
+            print(f"floorplan: FAIL: {error}")
+            return 1
+        print(f"search: least core {least_width:.2f} x {least_height:.2f} um = {least:.0f} um2"
+              f" on {len(shelves)} shelves")
+        for index, shelf in enumerate(shelves):
+            print(f"search: shelf {index + 1}: {', '.join(shelf)}")
+        place(plan, blocks)
     if args.picture:
         picture(blocks, width, height, args.picture)
     return 0
