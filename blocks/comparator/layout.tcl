@@ -176,6 +176,15 @@ proc lane {y x1 x2} {
     lp::via3 $x2 $y
 }
 
+# From a row's track up at x1, across on metal3 and down a column at x2 to other rows
+proc hop {net row x1 x2 rows} {
+    set y [lp::track_y $row $net]
+    lp::stack $x1 $y m1 m3
+    lp::wire m3 $x1 $y $x2 $y
+    lp::via3 $x2 $y
+    lp::column $x2 $net $rows [list $y]
+}
+
 # Pair
 foreach {net x} {VIN 3000 VCM 3160 TAIL 5300 FIRST 3800 DIODE 3960} {
     lp::stack $x [pair_y $net] m1 m4
@@ -190,21 +199,13 @@ lp::column 3960 DIODE {load} [list [pair_y DIODE]]
 # First stage to the steering switches, the second stage and the power-down pull-up
 lp::column 11280 DIODE {steer load}
 lp::column 11440 FIRST {steer load}
-set y [lp::track_y load FIRST]
-lp::stack 16560 $y m1 m3
-lp::wire m3 16560 $y 17360 $y
-lp::via3 17360 $y
-lp::column 17360 FIRST {stage ppd} [list $y]
+hop FIRST load 16560 17360 {stage ppd}
 
 # Second stage
 lp::column 8380 SECOND {ninv sinks}
 lp::column 9780 SECOND {npd sinks}
 lp::column 11120 SECOND {steer sinks}
-set y [lp::track_y sinks SECOND]
-lp::stack 16100 $y m1 m3
-lp::wire m3 16100 $y 17040 $y
-lp::via3 17040 $y
-lp::column 17040 SECOND {stage pinv} [list $y]
+hop SECOND sinks 16100 17040 {stage pinv}
 
 # Sense node
 lp::column 7000 SENSE {delay sinks}
