@@ -2,7 +2,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PYTHON = $(PYTHON_EXE)
 CELLS = ring_ptap ring_nwell mirror_n mirror_p pair_n pair_p res_array path_pos path_neg rm
 LOGIC_CELLS = logic_inv logic_nand2 logic_nor2 logic_dffr
-BLOCKS =
+BLOCKS = mode_logic
 PRIMITIVES = $(wildcard primitives/*.tcl)
 GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
@@ -22,6 +22,18 @@ build/gds/%.gds: blocks/%/layout.tcl blocks/lib.tcl $(PRIMITIVES)
 	@mkdir -p build/logs
 	LIMPA_CELL=$< $(MAGIC) primitives/build_cell.tcl </dev/null >build/logs/$*.magic.log 2>&1 \
 		|| { tail -n 20 build/logs/$*.magic.log; exit 1; }
+	@test -s $@
+
+# The mode logic is placed and routed from the synthesised netlist, which Yosys
+# writes again as BLIF for the Tcl reader.
+build/synth/mode_logic.blif: build/synth/mode_logic.json
+	TMPDIR=/tmp yosys -q -p 'read_json $<; write_blif $@'
+
+build/gds/mode_logic.gds: blocks/mode_logic/place_route.tcl build/synth/mode_logic.blif blocks/lib.tcl $(PRIMITIVES)
+	@mkdir -p build/logs
+	LIMPA_CELL=$< LIMPA_NETLIST=build/synth/mode_logic.blif $(MAGIC) primitives/build_cell.tcl </dev/null \
+		>build/logs/mode_logic.magic.log 2>&1 || { tail -n 20 build/logs/mode_logic.magic.log; exit 1; }
+	@grep '^mode_logic:' build/logs/mode_logic.magic.log
 	@test -s $@
 
 # NETLISTS

@@ -30,6 +30,9 @@ namespace eval lp {
 # One 3.3 V static CMOS cell of the given function (inv, nand2, nor2, dffr) in the
 # shared row, with -p, -n and -l in um. Returns a dict with the cell, its box, the
 # pins as {net {x1 y1 x2 y2}} and the rails as boxes, all in internal units (5 nm).
+# The row form, -margin 0.15, is for cells that abut in a row and stand in no ring of
+# their own. Its diffusion and n-tap keep only half the MV diffusion spacing from the
+# side edges, so the n-well must be drawn 0.18 um further out at both ends of the row.
 proc lp::logic {cell function args} {
     variable logic_defaults
     variable logic_row
@@ -39,10 +42,14 @@ proc lp::logic {cell function args} {
     if {![dict exists $logic_defaults $function]} {
         lp::refuse function $function "the function is one of [join [dict keys $logic_defaults] {, }]"
     }
-    set opt [lp::options [dict get $logic_defaults $function] $args]
+    set opt [lp::options [dict merge [dict get $logic_defaults $function] {margin 0.33}] $args]
     set wp [lp::check_width p [dict get $opt p]]
     set wn [lp::check_width n [dict get $opt n]]
     set length [lp::check_length l [dict get $opt l]]
+    set margin [lp::grid margin [dict get $opt margin]]
+    if {$margin < 30} {
+        lp::refuse margin [dict get $opt margin] "under 0.15 um, half the 0.3 um MV diffusion spacing of two abutted cells"
+    }
     lassign [lp::logic_widest $function] most_p most_n
     if {$wp > $most_p} {
         lp::refuse p [dict get $opt p] "wider than [expr {$most_p / 200.0}] um, the widest PMOS a $function cell holds"
@@ -53,7 +60,7 @@ proc lp::logic {cell function args} {
 
     set plan [lp::logic_plan $function]
     lp::start_cell $cell
-    lp::logic_devices $plan $wp $wn $length
+    lp::logic_devices $plan $wp $wn $length $margin
     lp::logic_wire_$function
 
     set width [dict get $logic_frame width]
@@ -63,7 +70,7 @@ proc lp::logic {cell function args} {
         dict set rails $net [list 0 [lindex $span 0] $width [lindex $span 1]]
     }
     return [dict create cell $cell function $function p [dict get $opt p] n [dict get $opt n] \
-        l [dict get $opt l] width $width height $height box [list 0 0 $width $height] \
+        l [dict get $opt l] margin [dict get $opt margin] width $width height $height box [list 0 0 $width $height] \
         pins [dict get $logic_frame pins] rails $rails]
 }
 
@@ -123,10 +130,13 @@ proc lp::logic_plan {function} {
 # DEVICES
 # Diffusion keeps 0.33 um from the side edges, so that the n-well, which runs to the
 # edges, encloses the PMOS and the n-tap by the HV margin in a cell standing alone.
-proc lp::logic_devices {plan wp wn length} {
+proc lp::logic_devices {plan wp wn length {margin ""}} {
     variable logic_row
     variable logic_frame
     dict with logic_row {}
+    if {$margin ne ""} {
+        set side $margin
+    }
 
     # The thick-oxide marker (HVI) reaches 0.185 um below the NMOS and 0.565 um up
     # from the p-tap. Magic closes gaps in it below 0.69 um and the deck wants 0.7 um,
