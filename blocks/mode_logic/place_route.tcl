@@ -24,8 +24,8 @@ namespace eval pr {
     variable m2_gap 28
     variable edge_gap 66        ;# channel track to row edge: pad and metal2 spacing
     variable over_first 50      ;# lowest track over a row, from its rail edge
-    variable ring_side 276      ;# cell box to ring hole at the row ends
-    variable ring_end 240       ;# cell box to ring hole above and below
+    variable ring_side 276      ;# n-well 1.2 um inside the ring, as in the lone cells
+    variable ring_end 0         ;# the ring abuts the rows above and below
     variable tap 120
     variable seed 7
     variable moves 24000
@@ -548,22 +548,17 @@ lp::place mode_logic lp_ring_mode_logic 0 0
 load mode_logic -silent
 
 # SUPPLIES
-# VSS rails join the ring at both ends of each row. The VDD rails meet metal1 bars
-# beside the rows, which stay 0.05 um off the cell edge to clear the cells' own metal1.
+# The ring's long sides abut the p-tap strips of the VSS rails. Metal1 straps across
+# the channel join the two VDD rails at both ends, where only metal2 and metal3 run.
 foreach row {0 1} row_width $widths {
     set rail [expr {$row == 0 ? [list 0 80] : [list [expr {$top - 80}] $top]}]
     lp::tie_to_ring $ring $rail 0 $row_width
 }
-set vdd_low {1285 1409}
-set vdd_high [list $upper [expr {$upper + 124}]]
-foreach {x1 x2} [list -100 -10 [expr {$most + 10}] [expr {$most + 100}]] {
-    lp::paint_box m1 $x1 [lindex $vdd_low 0] $x2 [lindex $vdd_high 1]
+set least [tcl::mathfunc::min {*}$widths]
+foreach x [list 0 [expr {$least - 100}]] {
+    lp::paint_box m1 $x [expr {$height - 124}] [expr {$x + 100}] [expr {$upper + 124}]
 }
-foreach rail [list $vdd_low $vdd_high] row_width $widths {
-    lp::paint_box m1 -100 [lindex $rail 0] 0 [lindex $rail 1]
-    lp::paint_box m1 $row_width [lindex $rail 0] [expr {$most + 100}] [lindex $rail 1]
-}
-lp::pin VDD m1 -100 [lindex $vdd_low 0] -10 [lindex $vdd_high 1]
+lp::pin VDD m1 0 [expr {$height - 124}] 100 [expr {$upper + 124}]
 lp::pin VSS m1 [lindex $hole 0] 0 0 80
 
 # NETS
