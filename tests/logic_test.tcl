@@ -130,6 +130,25 @@ test logic-cell-name {a cell name with a space} -body {
     lp::logic {lp_logic_ x} inv
 } -returnCodes error -match glob -result {parameter cell: a cell name is a letter*}
 
+# ROW FORM
+test logic-margin-under {a side margin just under 0.15 um} -body {
+    logic inv -margin 0.145
+} -returnCodes error -match glob -result {parameter margin: under 0.15 um*}
+
+test logic-margin-grid {a side margin off the 5 nm grid} -body {
+    logic inv -margin 0.1501
+} -returnCodes error -match glob -result {parameter margin: not on the 5 nm grid*}
+
+test logic-margin-row {the row form is 0.36 um narrower than the lone cell} -body {
+    list [dict get [logic nand2] width] [dict get [logic nand2 -margin 0.15] width]
+} -result {496 424}
+
+test logic-margin-pins {the row form moves every pin stripe in by 0.18 um} -body {
+    set lone [dict get [logic dffr] pins]
+    set row [dict get [logic dffr -margin 0.15] pins]
+    lsort -unique [lmap pin [dict keys $lone] {expr {[lindex [dict get $lone $pin] 0] - [lindex [dict get $row $pin] 0]}}]
+} -result 36
+
 # RESULTS
 test logic-defaults {the NOR2 takes its schematic's sizes} -body {
     set found [logic nor2]
