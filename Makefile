@@ -2,11 +2,11 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PYTHON = $(PYTHON_EXE)
 CELLS = ring_ptap ring_nwell mirror_n mirror_p pair_n pair_p res_array path_pos path_neg rm
 LOGIC_CELLS = logic_inv logic_nand2 logic_nor2 logic_dffr
-BLOCKS = mode_logic
+BLOCKS = return_mirror mode_logic
 PRIMITIVES = $(wildcard primitives/*.tcl)
 GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: layout netlist rtl-test liberty check signoff test clean
+.PHONY: layout netlist floorplan rtl-test liberty check signoff test clean
 
 # LAYOUT
 layout: $(GDS)
@@ -35,6 +35,12 @@ build/gds/mode_logic.gds: blocks/mode_logic/place_route.tcl build/synth/mode_log
 		>build/logs/mode_logic.magic.log 2>&1 || { tail -n 20 build/logs/mode_logic.magic.log; exit 1; }
 	@grep '^mode_logic:' build/logs/mode_logic.magic.log
 	@test -s $@
+
+# The core floorplan from the drawn boxes, with estimates for blocks not drawn yet.
+# doc/floorplan.png is the committed copy.
+floorplan: layout
+	@mkdir -p build/floorplan
+	$(PYTHON) blocks/potentiostat/floorplan.py blocks/potentiostat/floorplan.toml --picture build/floorplan/floorplan.png
 
 # NETLISTS
 # The instance schematics are SPICE files under cells/, read as they are. The mode
@@ -79,7 +85,7 @@ liberty:
 	$(PYTHON) lib/characterise.py
 
 # OWN CHECKS
-check: layout rtl-test
+check: layout rtl-test floorplan
 	LIMPA_CELL=tests/primitives_test.tcl $(MAGIC) primitives/build_cell.tcl </dev/null
 	LIMPA_CELL=tests/logic_test.tcl $(MAGIC) primitives/build_cell.tcl </dev/null
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
