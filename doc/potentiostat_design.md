@@ -377,6 +377,49 @@ pulse source, where ngspice stepped over a whole CLK edge. Every bench that runs
 therefore types it out as PWL corners with 0.2 ns edges (`benches/clock.py`), and the
 select bench then has no wrong sample in 30 samples at tt.
 
+### Layout
+
+`blocks/mode_logic/place_route.tcl` reads the synthesised netlist (`make` writes it again
+as BLIF) and places the row form of the logic cells (`doc/primitives.md`) in two rows
+with shared rails. The lower row stands upright and the upper row is mirrored top to
+bottom, so both VDD rails face the channel between the rows and both VSS rails lie along
+the ring. Placement is annealed over swaps, moves and left-right flips of cells from a
+fixed seed, so one netlist always gives one layout. The cost is the box area plus a
+little of the wire length.
+
+Routing adds metal3 tracks and metal2 drops to the cells' metal2 pin stripes. A net
+whose pins all lie in one row takes a metal3 track over that row, with its via2 on the
+pin stripes, while tracks remain there. Every other net takes a metal3 track in the
+channel, reached by metal2 drops from the pin stripes. Tracks are shared by left-edge assignment, and two
+drops from the two rows that would touch fix the order of their nets' tracks.
+
+The p-tap ring abuts the p-tap strips of the VSS rails above and below, and keeps the
+lone cells' 1.2 um from the n-well at the row ends, where metal1 joins each VSS rail to
+the ring. Two metal1 straps cross the channel at its ends, where only metal2 and metal3
+run, and join the two VDD rails. The n-wells of the rows are 2.58 um apart, over the
+2.0 um HV spacing. A channel under 2 um would be filled with n-well.
+
+The figures below are from the build log and from `signoff run
+signoff/potentiostat.toml --only drc,lvs,pex` on this landing, which found no DRC error.
+
+| Item | Value |
+|---|---|
+| Cells | 8 `dffr`, 18 `nor2`, 12 `inv`, 10 `nand2` |
+| Rows | 94.49 um and 94.91 um |
+| metal3 tracks | 8 over the lower row, 4 over the upper row, 4 in the channel |
+| Box, ring tap outside | 98.87 um by 17.87 um |
+| Box with the ring's HVI marker (signoff `mode_logic.area_um2`) | 99.24 um by 18.24 um, 1,810 um2 |
+| Devices and ports matched by LVS | 392 and 11 |
+| Wiring capacitance (signoff `mode_logic.wiring_fF`) | 493 fF |
+
+The floorplan's estimate was 120 um by 29 um (3,480 um2), and the plan's 3,500 um2.
+
+On the extracted cell (`signoff sim signoff/potentiostat.toml logic`, this landing) the
+logic bench finds no differing sample among the 640 at each of the five corners, as on
+the schematic. The extracted netlist holds 1,591 wiring capacitors, and the bench runs
+more slowly on it: the five corners took 14.2 minutes on one core, about 170 s a corner,
+where the schematic takes 109 s at tt.
+
 ## Results on the schematic
 
 The figures below are from `signoff run signoff/potentiostat.toml` on the block's

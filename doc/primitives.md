@@ -267,6 +267,14 @@ p-tap ring, gave no error in Magic's full rules on the placed cells, and none in
 kit's KLayout deck or Magic's full rules on its written and flattened GDS (checked with
 `signoff run --only drc` on a scratch configuration).
 
+The row form (`-margin 0.15`) is for cells that are placed only in rows inside a ring
+of the row's own, as in the mode logic. Diffusion and the n-tap keep 0.15 um from the
+side edges, half the 0.3 um MV diffusion spacing, so each cell is 0.36 um narrower and
+its pin stripes lie 0.18 um further left. The n-well no longer encloses the outer
+diffusion of a row by the HV margin, so the row's own script draws 0.18 um more n-well
+at both ends of each row. A margin under 0.15 um is refused. The lone cells and their
+sign-off keep the default of 0.33 um.
+
 Rows cannot share a rail by flipping one upside down. The tap contacts of the two rails
 and the pin stripes of two cells would then meet at the shared edge. Stacked rows need a
 routing channel between them, and facing n-wells of two rows must be 2.0 um apart (HV
@@ -279,8 +287,9 @@ either stay 0.7 um clear of the cell's or merge with it everywhere. Magic merges
 below 0.69 um only, and at a clearance of 0.5 um it merged part of the gap beside the
 NMOS and left a notch that failed hvi.2a. At 1.2 um the markers stay apart, and the
 PMOS and n-tap lie 1.53 um from the ring, against the 0.76 um of Magic's rule for MV
-diffusion in an n-well to a p-tap (diff/tap.20). The ring of the mode logic
-needs the same clearance from the boxes of its rows.
+diffusion in an n-well to a p-tap (diff/tap.20). In the mode logic the ring keeps the
+same 1.2 um from the n-well at both ends of each row, and its long sides abut the p-tap
+strips of the rows, which it then shares, so the markers merge there.
 
 The same closing limit matters inside a cell. The HVI gap between the p-tap strip and the
 NMOS is 0.695 um for an NMOS of 0.715 um, which neither merges nor meets hvi.2a, so that
