@@ -27,7 +27,7 @@ namespace eval pr {
     variable ring_side 276      ;# n-well 1.2 um inside the ring, as in the lone cells
     variable ring_end 0         ;# the ring abuts the rows above and below
     variable tap 120
-    variable seed 7
+    variable seed 3
     variable moves 24000
 }
 
@@ -527,6 +527,9 @@ load mode_logic -silent
 # The row-form cells keep 0.15 um from their sides, so the outer cells of each row get
 # the rest of the 0.33 um well margin here. A channel narrower than the 2 um n-well
 # spacing is filled with well.
+# Both rows' wells end level with the longer row. With a filled channel, a shorter row's
+# well would leave a 0.055 um notch in the thick-oxide marker beside its last n-tap
+# (hvi.2a).
 foreach row {0 1} row_width $widths {
     if {$row == 0} {
         lassign [list $pr::well $height] y1 y2
@@ -534,7 +537,7 @@ foreach row {0 1} row_width $widths {
         lassign [list $upper [expr {$top - $pr::well}]] y1 y2
     }
     lp::paint_box nwell -$pr::end_well $y1 0 $y2
-    lp::paint_box nwell $row_width $y1 [expr {$row_width + $pr::end_well}] $y2
+    lp::paint_box nwell $row_width $y1 [expr {$most + $pr::end_well}] $y2
 }
 if {$gap < 400} {
     lp::paint_box nwell -$pr::end_well $height [expr {$most + $pr::end_well}] $upper
