@@ -396,8 +396,13 @@ drops from the two rows that would touch fix the order of their nets' tracks.
 The p-tap ring abuts the p-tap strips of the VSS rails above and below, and keeps the
 lone cells' 1.2 um from the n-well at the row ends, where metal1 joins each VSS rail to
 the ring. Two metal1 straps cross the channel at its ends, where only metal2 and metal3
-run, and join the two VDD rails. The n-wells of the rows are 2.58 um apart, over the
-2.0 um HV spacing. A channel under 2 um would be filled with n-well.
+run, and join the two VDD rails. A channel under the 2.0 um HV n-well spacing is filled
+with n-well, so the rows then share one well. Both rows' wells end level with the longer
+row, because a shorter row's well end left a notch of 0.055 um in the thick-oxide marker
+beside the filled channel, which failed hvi.2a.
+
+Placement is not always found at its best. Over ten seeds at 24,000 moves the channel
+took 2 to 5 tracks, and 60,000 moves did no better, so the seed is the one that gave two.
 
 The figures below are from the build log and from `signoff run
 signoff/potentiostat.toml --only drc,lvs,pex` on this landing, which found no DRC error.
@@ -406,17 +411,17 @@ signoff/potentiostat.toml --only drc,lvs,pex` on this landing, which found no DR
 |---|---|
 | Cells | 8 `dffr`, 18 `nor2`, 12 `inv`, 10 `nand2` |
 | Rows | 94.49 um and 94.91 um |
-| metal3 tracks | 8 over the lower row, 4 over the upper row, 4 in the channel |
-| Box, ring tap outside | 98.87 um by 17.87 um |
-| Box with the ring's HVI marker (signoff `mode_logic.area_um2`) | 99.24 um by 18.24 um, 1,810 um2 |
+| metal3 tracks | 10 over the lower row, 8 over the upper row, 2 in the channel (1.30 um) |
+| Box, ring tap outside | 98.87 um by 16.59 um |
+| Box with the ring's HVI marker (signoff `mode_logic.area_um2`) | 99.24 um by 16.96 um, 1,683 um2 |
 | Devices and ports matched by LVS | 392 and 11 |
-| Wiring capacitance (signoff `mode_logic.wiring_fF`) | 493 fF |
+| Wiring capacitance (signoff `mode_logic.wiring_fF`) | 513 fF |
 
 The floorplan's estimate was 120 um by 29 um (3,480 um2), and the plan's 3,500 um2.
 
 On the extracted cell (`signoff sim signoff/potentiostat.toml logic`, this landing) the
 logic bench finds no differing sample among the 640 at each of the five corners, as on
-the schematic. The extracted netlist holds 1,591 wiring capacitors, and the bench runs
+the schematic. The extracted netlist holds 1,653 wiring capacitors, and the bench runs
 more slowly on it: the five corners took 14.2 minutes on one core, about 170 s a corner,
 where the schematic takes 109 s at tt.
 
