@@ -422,8 +422,8 @@ The floorplan's estimate was 120 um by 29 um (3,480 um2), and the plan's 3,500 u
 On the extracted cell (`signoff sim signoff/potentiostat.toml logic`, this landing) the
 logic bench finds no differing sample among the 640 at each of the five corners, as on
 the schematic. The extracted netlist holds 1,653 wiring capacitors, and the bench runs
-more slowly on it: the five corners took 14.2 minutes on one core, about 170 s a corner,
-where the schematic takes 109 s at tt.
+more slowly on it. On one core the five corners took 13.7 minutes on the extracted cell
+(about 165 s a corner) and 10.3 minutes on the schematic.
 
 ## Results on the schematic
 
