@@ -22,9 +22,10 @@ namespace eval pr {
     variable drop_half 28       ;# metal2 drop, the width of a via2
     variable pad_half 38        ;# metal2 past a via2 along the drop
     variable m2_gap 28
+    variable via_reach 84       ;# closest via2 of one net on a track, pad and metal2 spacing
     variable edge_gap 66        ;# channel track to row edge: pad and metal2 spacing
     variable over_first 50      ;# lowest track over a row, from its rail edge
-    variable ring_side 276      ;# n-well 1.2 um inside the ring, as in the lone cells
+    variable ring_side 290      ;# a NAND2's HVI reaches 0.53 um past its side, and the ring's keeps 0.7 um
     variable ring_end 0         ;# the ring abuts the rows above and below
     variable tap 120
     variable seed 3
@@ -458,6 +459,16 @@ proc pr::via2 {x y} {
     lp::paint_box m2 [expr {$x - $drop_half}] [expr {$y - $pad_half}] [expr {$x + $drop_half}] [expr {$y + $pad_half}]
 }
 
+proc pr::vias {xs y} {
+    variable drop_half
+    variable pad_half
+    pr::via2 [lindex $xs 0] $y
+    if {[llength $xs] > 1} {
+        lp::paint_box m2 [expr {[lindex $xs 0] - $drop_half}] [expr {$y - $pad_half}] \
+            [expr {[lindex $xs end] + $drop_half}] [expr {$y + $pad_half}]
+    }
+}
+
 # NETLIST TO CELLS
 set read [pr::read_blif $netlist]
 set pr::ports [dict get $read ports]
@@ -582,8 +593,20 @@ dict for {net found} [dict get $placement pins] {
         } elseif {$region eq "channel"} {
             lp::paint_box m2 [expr {$x - $pr::drop_half}] $y [expr {$x + $pr::drop_half}] [expr {$upper + 10}]
         }
-        pr::via2 $x $y
     }
+
+    # Pins of one net in the two rows can stand closer than a via2 pitch, so such a
+    # group takes one via2 on a metal2 bar that joins their drops.
+    set group {}
+    foreach x [lsort -integer -unique $xs] {
+        if {[llength $group] && $x - [lindex $group end] >= $pr::via_reach} {
+            pr::vias $group $y
+            set group {}
+        }
+        lappend group $x
+    }
+    pr::vias $group $y
+
     set box [list $left [expr {$y - $pr::track_half}] $right [expr {$y + $pr::track_half}]]
     lp::paint_box m3 {*}$box
     if {[dict exists $pr::ports $net]} {
