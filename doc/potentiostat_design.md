@@ -390,19 +390,25 @@ little of the wire length.
 Routing adds metal3 tracks and metal2 drops to the cells' metal2 pin stripes. A net
 whose pins all lie in one row takes a metal3 track over that row, with its via2 on the
 pin stripes, while tracks remain there. Every other net takes a metal3 track in the
-channel, reached by metal2 drops from the pin stripes. Tracks are shared by left-edge assignment, and two
-drops from the two rows that would touch fix the order of their nets' tracks.
+channel, reached by metal2 drops from the pin stripes. Tracks are shared by left-edge
+assignment, and two drops of different nets from the two rows that would touch fix the
+order of their tracks. Pins of one net in the two rows that stand closer than a via2
+pitch (0.42 um) share one via2 on a metal2 bar.
 
-The p-tap ring abuts the p-tap strips of the VSS rails above and below, and keeps the
-lone cells' 1.2 um from the n-well at the row ends, where metal1 joins each VSS rail to
-the ring. Two metal1 straps cross the channel at its ends, where only metal2 and metal3
-run, and join the two VDD rails. A channel under the 2.0 um HV n-well spacing is filled
-with n-well, so the rows then share one well. Both rows' wells end level with the longer
-row, because a shorter row's well end left a notch of 0.055 um in the thick-oxide marker
-beside the filled channel, which failed hvi.2a.
+The p-tap ring abuts the p-tap strips of the VSS rails above and below, where it shares
+them, and metal1 joins each VSS rail to the ring at the row ends. There the ring stands
+1.45 um from the cell boxes, because the thick-oxide marker (HVI) of a row-form NAND2
+reaches 0.53 um past its side and must keep 0.7 um from the ring's (hvi.2a). Two metal1
+straps cross the channel at its ends, where only metal2 and metal3 run, and join the two
+VDD rails. A channel under the 2.0 um HV n-well spacing is filled with n-well, so the
+rows then share one well. Both rows' wells end level with the longer row, because a
+shorter row's well end left a notch of 0.055 um in the HVI beside the filled channel.
 
-Placement is not always found at its best. Over ten seeds at 24,000 moves the channel
-took 2 to 5 tracks, and 60,000 moves did no better, so the seed is the one that gave two.
+Placement is not always found at its best. Over the seeds tried at 24,000 moves the
+channel took 2 to 5 tracks, and 60,000 moves did no better, so the seed is one that gave
+two. Besides the committed layout, the script was run on the netlist of the
+`debounce_bypass` fault at seven seeds and on our netlist at four more, and every one of
+these layouts passed DRC (and LVS where the schematic matched).
 
 The figures below are from the build log and from `signoff run
 signoff/potentiostat.toml --only drc,lvs,pex` on this landing, which found no DRC error.
@@ -410,20 +416,22 @@ signoff/potentiostat.toml --only drc,lvs,pex` on this landing, which found no DR
 | Item | Value |
 |---|---|
 | Cells | 8 `dffr`, 18 `nor2`, 12 `inv`, 10 `nand2` |
-| Rows | 94.49 um and 94.91 um |
-| metal3 tracks | 10 over the lower row, 8 over the upper row, 2 in the channel (1.30 um) |
-| Box, ring tap outside | 98.87 um by 16.59 um |
-| Box with the ring's HVI marker (signoff `mode_logic.area_um2`) | 99.24 um by 16.96 um, 1,683 um2 |
+| Rows | 95.03 um and 94.37 um |
+| metal3 tracks | 8 over the lower row, 7 over the upper row, 2 in the channel (1.30 um) |
+| Box, ring tap outside | 99.13 um by 16.59 um |
+| Box with the ring's HVI (signoff `mode_logic.area_um2`) | 99.50 um by 16.96 um, 1,688 um2 |
 | Devices and ports matched by LVS | 392 and 11 |
-| Wiring capacitance (signoff `mode_logic.wiring_fF`) | 513 fF |
+| Wiring capacitance (signoff `mode_logic.wiring_fF`) | 515 fF |
 
 The floorplan's estimate was 120 um by 29 um (3,480 um2), and the plan's 3,500 um2.
 
 On the extracted cell (`signoff sim signoff/potentiostat.toml logic`, this landing) the
 logic bench finds no differing sample among the 640 at each of the five corners, as on
-the schematic. The extracted netlist holds 1,653 wiring capacitors, and the bench runs
-more slowly on it. On one core the five corners took 13.7 minutes on the extracted cell
-(about 165 s a corner) and 10.3 minutes on the schematic.
+the schematic. The extracted netlist holds 1,613 wiring capacitors, and the bench runs
+more slowly on it. On one core the five corners took 16.1 minutes on the extracted cell
+(about 190 s a corner) and 10.3 minutes on the schematic. An earlier placement of this
+landing, with 4 channel tracks, took 13.7 minutes, so the time moves by some minutes
+with the layout.
 
 ## Results on the schematic
 

@@ -287,9 +287,10 @@ either stay 0.7 um clear of the cell's or merge with it everywhere. Magic merges
 below 0.69 um only, and at a clearance of 0.5 um it merged part of the gap beside the
 NMOS and left a notch that failed hvi.2a. At 1.2 um the markers stay apart, and the
 PMOS and n-tap lie 1.53 um from the ring, against the 0.76 um of Magic's rule for MV
-diffusion in an n-well to a p-tap (diff/tap.20). In the mode logic the ring keeps the
-same 1.2 um from the n-well at both ends of each row, and its long sides abut the p-tap
-strips of the rows, which it then shares, so the markers merge there.
+diffusion in an n-well to a p-tap (diff/tap.20). In the mode logic the ring stands
+1.45 um from the ends of the rows, because the HVI of a row-form NAND2 reaches 0.53 um
+past its side. The ring's long sides abut the p-tap strips of the rows, which it then
+shares, so the markers merge there.
 
 The same closing limit matters inside a cell. The HVI gap between the p-tap strip and the
 NMOS is 0.695 um for an NMOS of 0.715 um, which neither merges nor meets hvi.2a, so that
