@@ -429,9 +429,8 @@ On the extracted cell (`signoff sim signoff/potentiostat.toml logic`, this landi
 logic bench finds no differing sample among the 640 at each of the five corners, as on
 the schematic. The extracted netlist holds 1,613 wiring capacitors, and the bench runs
 more slowly on it. On one core the five corners took 16.1 minutes on the extracted cell
-(about 190 s a corner) and 10.3 minutes on the schematic. An earlier placement of this
-landing, with 4 channel tracks, took 13.7 minutes, so the time moves by some minutes
-with the layout.
+(about 190 s a corner) and 10.3 minutes on the schematic. Two earlier placements of this
+landing took 13.7 and 14.2 minutes, so the time moves by minutes with the layout.
 
 ## Results on the schematic
 
