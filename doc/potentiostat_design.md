@@ -753,7 +753,9 @@ row of the mirror is locked and was not thinned to catch it.
 
 ## Open items
 
-- No cell of the block has a layout, so every row stays pending and nothing is signed off.
+- Every sub-block has a layout that passes DRC and LVS and holds its own rows after
+  extraction, but the top level is not laid out, so the block's rows stay pending on
+  their schematic figures and nothing is signed off.
 - Every bench that runs CLK types it out as PWL corners with 0.2 ns edges. With pulse
   sources or 2 ns edges ngspice's default step control lost flip-flop states in some
   mismatch samples (see Flip-flop). A bench written later with a slow or pulsed CLK can
@@ -764,7 +766,7 @@ row of the mirror is locked and was not thinned to catch it.
   the end of a 20 us window, so READY and the filter take about 13 us there.
 - The sub-block schematics are SPICE netlists under `cells/`. They are not drawn in
   xschem yet.
-- The area is at risk (see Paths and Comparator).
+- The floorplan predicts a core of 72,100 um2 against the 36,000 um2 row (see the floorplan note).
 - The bias current follows VDD at about 15 % per volt, which the supply-range stretch rows
   will show.
 - Leaving power-down for force positive at VIN = 1.2 V, RE needs about 10 ms to come
