@@ -5,9 +5,10 @@ Magic 8.3 Tcl generators: a device row, a cascode mirror with dummies and interd
 a common-centroid pair, a `res_high_po` resistor array, and p-tap and n-well guard rings.
 Blocks are built from these primitives only, using `sky130_fd_pr__nfet_g5v0d10v5` and
 `sky130_fd_pr__pfet_g5v0d10v5` at 3.3 V and `sky130_fd_pr__res_high_po`. The first block
-is a unified potentiostat for amperometric glucose sensors, whose sub-blocks exist as
-schematics so far (`doc/potentiostat_design.md`). Its mode logic is synthesised onto
-3.3 V logic cells of the library's own (`doc/primitives.md`).
+is a unified potentiostat for amperometric glucose sensors. Its sub-blocks are laid out
+from the primitives and the top level is not assembled yet (`doc/potentiostat_design.md`,
+`doc/floorplan.md`). Its mode logic is synthesised onto 3.3 V logic cells of the
+library's own (`doc/primitives.md`).
 
 ## Set-up
 
