@@ -772,6 +772,13 @@ row of the mirror is locked and was not thinned to catch it.
 - Leaving power-down for force positive at VIN = 1.2 V, RE needs about 10 ms to come
   within 10 mV (`powerdown_release_time`, 9.7 ms to 11.5 ms over the corners), because
   the OTA slews the 3.6 uF of the counter electrode.
-- CI time: the potentiostat's rows take about 100 core-minutes of simulation, most of it
-  in the select bench (35 runs of about 42 s), the logic bench (5 runs of about 200 s),
-  the dc bench (35 runs of about 23 s) and the OTA bench (65 runs of about 10 s).
+- CI time is over its 45-minute bound. `.ci/run` on a clean clone of `ca4aab2`, pinned to
+  two cores (`taskset -c 0,1`), took 3,166 s (52.8 min), of which the potentiostat's rows
+  took 2,713 s and its faults 260 s. The rows cost about 90 core-minutes: select 1,595
+  core-seconds (35 runs of 46 s), logic on the extracted cell 966 (5 runs of 193 s),
+  comparator 730, dc 605, OTA 565, copy 286, auto 237 and wake 235. The same run before
+  this issue's layouts took 2,501 s. Of each top-level run, about 13 s goes to ngspice's
+  subcircuit and parameter expansion, which grows with the square of the kit device
+  instances (0.3 s for a deck with one comparator, 7.3 s with six and 30.6 s with twelve,
+  ngspice-45 with `rusage all`), and the top's 847 instances pay it on every one of the
+  150 top-level runs.
