@@ -772,7 +772,7 @@ row of the mirror is locked and was not thinned to catch it.
 - Leaving power-down for force positive at VIN = 1.2 V, RE needs about 10 ms to come
   within 10 mV (`powerdown_release_time`, 9.7 ms to 11.5 ms over the corners), because
   the OTA slews the 3.6 uF of the counter electrode.
-- CI time is over its 45-minute bound. `.ci/run` on a clean clone of `ca4aab2`, pinned to
+- CI time is over its 45-minute bound. `.ci/run` on a clean clone of `6a8cf97`, pinned to
   two cores (`taskset -c 0,1`), took 3,166 s (52.8 min), of which the potentiostat's rows
   took 2,713 s and its faults 260 s. The rows cost about 90 core-minutes: select 1,595
   core-seconds (35 runs of 46 s), logic on the extracted cell 966 (5 runs of 193 s),
