@@ -32,13 +32,14 @@ class FloorplanTest(unittest.TestCase):
         cell.shapes(layer).insert(db.DBox(0, 0, width, height))
         layout.write(os.path.join(self.gds, f"{name}.gds"))
 
-    def run_plan(self, text):
+    def run_plan(self, text, *options):
         plan = os.path.join(self.folder.name, "plan.toml")
         with open(plan, "w") as handle:
             handle.write(HEAD + text)
+        options = options or ("--picture", os.path.join(self.folder.name, "plan.png"))
         out = io.StringIO()
         with contextlib.redirect_stdout(out):
-            code = floorplan.main([plan, "--gds", self.gds, "--picture", os.path.join(self.folder.name, "plan.png")])
+            code = floorplan.main([plan, "--gds", self.gds, *options])
         return code, out.getvalue()
 
     def assertCore(self, text, core):
@@ -102,13 +103,7 @@ class FloorplanTest(unittest.TestCase):
         )
 
     def run_search(self, text, shelves):
-        plan = os.path.join(self.folder.name, "plan.toml")
-        with open(plan, "w") as handle:
-            handle.write(HEAD + text)
-        out = io.StringIO()
-        with contextlib.redirect_stdout(out):
-            code = floorplan.main([plan, "--gds", self.gds, "--search", str(shelves)])
-        return code, out.getvalue()
+        return self.run_plan(text, "--search", str(shelves))
 
     # One tall block and two flat ones of its width: a shelf each is least with three
     # shelves allowed (100 x 72), one shelf with one allowed (306 x 50).
