@@ -765,7 +765,11 @@ row of the mirror is locked and was not thinned to catch it.
 - After power-down is left at ss_cold and fs_cold, the held path comes on 7 samples before
   the end of a 20 us window, so READY and the filter take about 13 us there.
 - The sub-block schematics are SPICE netlists under `cells/`. They are not drawn in
-  xschem yet.
+  xschem yet, so `make netlist` does not netlist them from xschem.
+- The logic bench compares the extracted `mode_logic` with the RTL's outputs from an
+  Icarus run, not with a Verilator model through `d_cosim` as the plan has it.
+- These plan items are not rows of the specification, so they stand here and not in
+  `signoff/pending`, whose rows the lock allows only from its own list.
 - The floorplan predicts a core of 72,100 um2 against the 36,000 um2 row (see the floorplan note).
 - The bias current follows VDD at about 15 % per volt, which the supply-range stretch rows
   will show.
