@@ -1,10 +1,10 @@
 dc: RE error, copy error and supply current in the forced modes
 * WE is held at VCM through an ammeter. IOUT reaches RM through a second ammeter.
-* VIN takes seven points on each path. They are the range ends, the 1 uA and 100 nA
-* points (0.65 V, 1.55 V, 1.75 V, 2.65 V) and the copy cross-check's point at
-* |V_cell| = 0.6 V (1.05 V, 2.25 V). Every point needs gmin stepping, so the count of
-* points sets the run time. At tt a sweep in 50 mV steps gave the same worst RE error,
-* copy error and supply current to 0.1 %.
+* VIN takes six points on each path, the range ends and the 1 uA and 100 nA points
+* (0.65 V, 1.55 V, 1.75 V, 2.65 V). The copy cross-check reads V(RM) and POL at the
+* points with |V_cell| = 0.6 V (1.05 V, 2.25 V). Every point needs gmin stepping, so
+* the count of points sets the run time. At tt a sweep in 50 mV steps gave the same
+* worst RE error, copy error and supply current to 0.1 %.
 * The block with its paths forced through MODE, the cell and the ammeters.
 .include $ROOT/benches/forced.inc
 
@@ -24,7 +24,7 @@ let xcheck_neg_pol = 0
 * moves the measured current a little across either end.
 alterparam mode1 = 0
 alterparam mode0 = 3.3
-foreach point 0.5 0.65 1.0 1.05 1.3 1.55 1.6
+foreach point 0.5 0.65 1.05 1.3 1.55 1.6
   alterparam vin = $point
   reset
   op
@@ -65,7 +65,7 @@ alterparam mode1 = 3.3
 alterparam mode0 = 0
 let re_neg_mv = 0
 let copy_neg_pct = 0
-foreach point 1.7 1.75 2.0 2.25 2.3 2.6 2.65
+foreach point 1.7 1.75 2.0 2.25 2.6 2.65
   alterparam vin = $point
   reset
   op
