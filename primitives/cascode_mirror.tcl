@@ -202,16 +202,25 @@ proc lp::cascode_mirror {cell type w l fingers cw cl args} {
     }
 
     # PORTS
-    # Each port is labelled at the end of its track that faces away from the other row.
+    set ports [lp::mirror_ports $tracks mirror \
+        [list $g mirror $rail mirror $vc cascode $in cascode $out cascode] \
+        $arrange $mirror_x $mirror_end $cascode_end]
+    return [dict create cell $cell outer [dict get $ring outer] ports $ports arrange $arrange \
+        mirror_pattern $pattern cascode_pattern $cpattern]
+}
+
+# Labels each net at the end of its track that faces away from the other row, and
+# returns the port boxes. A net named twice keeps its first track.
+proc lp::mirror_ports {tracks mirror_row nets arrange side_x mirror_end cascode_end} {
     set ports {}
-    foreach {net row} [list $g mirror $rail mirror $vc cascode $in cascode $out cascode] {
+    foreach {net row} $nets {
         if {[dict exists $ports $net]} {
             continue
         }
         lassign [dict get $tracks $row $net] t1 t2
-        if {$row eq "mirror" && $arrange eq "side"} {
-            set x1 $mirror_x
-        } elseif {$row eq "mirror"} {
+        if {$row eq $mirror_row && $arrange eq "side"} {
+            set x1 $side_x
+        } elseif {$row eq $mirror_row} {
             set x1 [expr {$mirror_end - 100}]
         } else {
             set x1 [expr {$cascode_end - 100}]
@@ -219,8 +228,7 @@ proc lp::cascode_mirror {cell type w l fingers cw cl args} {
         dict set ports $net [list $x1 $t1 [expr {$x1 + 100}] $t2]
         lp::label_box $net m1 $x1 $t1 [expr {$x1 + 100}] $t2
     }
-    return [dict create cell $cell outer [dict get $ring outer] ports $ports arrange $arrange \
-        mirror_pattern $pattern cascode_pattern $cpattern]
+    return $ports
 }
 
 proc lp::letter_counts {pattern} {
@@ -527,19 +535,9 @@ proc lp::folded_mirror {cell type w l fingers cw cl rows opt} {
     }
 
     # PORTS
-    set ports {}
-    foreach {net role} [list $g mirror1 $vc cascode1 $in cascode1 $out cascode1] {
-        lassign [dict get $tracks $role $net] t1 t2
-        if {$role eq "mirror1" && $arrange eq "side"} {
-            set x1 $mirror_left
-        } elseif {$role eq "mirror1"} {
-            set x1 [expr {$mirror_end - 100}]
-        } else {
-            set x1 [expr {$cascode_end - 100}]
-        }
-        dict set ports $net [list $x1 $t1 [expr {$x1 + 100}] $t2]
-        lp::label_box $net m1 $x1 $t1 [expr {$x1 + 100}] $t2
-    }
+    set ports [lp::mirror_ports $tracks mirror1 \
+        [list $g mirror1 $vc cascode1 $in cascode1 $out cascode1] \
+        $arrange $mirror_left $mirror_end $cascode_end]
     if {[dict exists $tracks mirror1 $rail]} {
         lassign [dict get $tracks mirror1 $rail] t1 t2
         set box [list $mirror_left $t1 [expr {$mirror_left + 100}] $t2]
