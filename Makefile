@@ -6,7 +6,7 @@ BLOCKS = return_mirror bias comparator gate_switch ota mode_logic
 PRIMITIVES = $(wildcard primitives/*.tcl)
 GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: layout netlist floorplan rtl-test liberty check signoff test clean
+.PHONY: layout netlist floorplan rtl-test liberty check signoff crosscheck test clean
 
 # LAYOUT
 layout: $(GDS)
@@ -94,10 +94,17 @@ check: layout rtl-test floorplan
 	$(PYTHON) checks/ring_strap.py --max 20 build/gds/ring_ptap.gds build/gds/ring_nwell.gds
 
 # SIGN-OFF
+CROSSCHECK = $(PYTHON) checks/copy_crosscheck.py --report build/signoff/potentiostat/report.json
+
 signoff: layout netlist
 	signoff run signoff/primitives.toml
 	signoff run signoff/logic_cells.toml
 	signoff run signoff/potentiostat.toml
+	$(CROSSCHECK)
+
+# The copy cross-check reads the report of the last potentiostat run.
+crosscheck:
+	$(CROSSCHECK)
 
 test: check signoff
 
