@@ -19,14 +19,16 @@ CORNER = "tt"
 R_M_NOMINAL = 1e6  # cells/rm.spice
 
 # The band around |I_WE| x 1 MOhm is the sum of four parts, in %:
-#   2.1  R_M at tt is 979.0 kOhm, not 1 MOhm (ngspice .op of cells/rm.spice at tt and
-#        27 C). Each 0.35 um x 35 um strip gives 34.0 kOhm of body and 0.96 kOhm of ends.
-#   0.5  three sigma of R_M over mismatch at tt (0.15 % sigma from 16 tt_mm samples)
+#   0.2  R_M at tt is 1.002 MOhm (ngspice .op of cells/rm.spice on the kit models that
+#        signoff includes, 325 Ohm per square at 27 C). Each 0.35 um x 35 um strip gives
+#        34.8 kOhm of body and 0.96 kOhm of heads and contacts.
+#   0.2  three sigma of R_M over mismatch, from 0.07 % sigma in 20 samples at tt
 #   3.0  the copy error row
 #   1.7  the RE error row, 10 mV of the 0.6 V cell voltage
-# The sum of 7.3 % is rounded up to 8 %. The res_high and res_low corners move the
-# sheet resistance by 12.5 %, which is why the check reads the figure at tt only.
-TOLERANCE = 0.08
+# The sum of 5.1 % is rounded up to 6 %. The kit's process sigma of 3.5 % in sheet
+# resistance and the res_high and res_low corners (+14 % and -15 %) do not enter,
+# because the figures are read at tt without process variation.
+TOLERANCE = 0.06
 
 # Logic levels of POL as fractions of VDD
 POL_HIGH = 0.9

@@ -12,7 +12,10 @@ sys.path.insert(0, os.path.join(here, "..", "checks"))
 
 import copy_crosscheck
 
+# The fixture holds the figures of a schematic run at tt.
 FIXTURE = os.path.join(here, "cases", "copy_crosscheck_report.json")
+POS_VRM = 0.60143
+NEG_VRM = 0.600938
 EXPECTED = 0.6  # |I_WE| x 1 MOhm at |V_cell| = 0.6 V
 EDGE = copy_crosscheck.TOLERANCE
 
@@ -62,9 +65,9 @@ class CopyCrosscheckTest(unittest.TestCase):
         self.assertIn("copy cross-check: PASS", text)
 
     def test_worst_true_block_passes(self):
-        # R_M at tt, 3 % copy error and 10 mV of RE error, all in one direction
-        low = 0.979 * 0.97 * 0.59 / 0.6
-        high = 0.979 * 1.03 * 0.61 / 0.6
+        # R_M at tt and its mismatch, 3 % copy error and 10 mV of RE error, all one way
+        low = 1.000 * 0.97 * 0.59 / 0.6
+        high = 1.004 * 1.03 * 0.61 / 0.6
         self.set_figure("xcheck_pos_vrm", EXPECTED * low)
         self.set_figure("xcheck_neg_vrm", EXPECTED * high)
         code, text = self.run_check()
@@ -86,25 +89,25 @@ class CopyCrosscheckTest(unittest.TestCase):
         self.assert_fails("neg: V(RM) = ")
 
     def test_reversed_copy_fails(self):
-        self.set_figure("xcheck_neg_vrm", -0.58712)
-        self.assert_fails("neg: V(RM) = -0.58712 V is not positive, so the copy current is reversed")
+        self.set_figure("xcheck_neg_vrm", -NEG_VRM)
+        self.assert_fails(f"neg: V(RM) = {-NEG_VRM:.6g} V is not positive, so the copy current is reversed")
 
     def test_reversed_copy_on_positive_path_fails(self):
-        self.set_figure("xcheck_pos_vrm", -0.58791)
-        self.assert_fails("pos: V(RM) = -0.58791 V is not positive")
+        self.set_figure("xcheck_pos_vrm", -POS_VRM)
+        self.assert_fails(f"pos: V(RM) = {-POS_VRM:.6g} V is not positive")
 
     def test_factor_of_two_fails(self):
-        self.set_figure("xcheck_pos_vrm", 2 * 0.58791)
-        self.assert_fails("pos: V(RM) = 1.17582 V is 1.9597 of")
+        self.set_figure("xcheck_pos_vrm", 2 * POS_VRM)
+        self.assert_fails(f"pos: V(RM) = {2 * POS_VRM:.6g} V is {2 * POS_VRM / EXPECTED:.4f} of")
 
     def test_half_fails(self):
-        self.set_figure("xcheck_neg_vrm", 0.58712 / 2)
-        self.assert_fails("neg: V(RM) = 0.29356 V is 0.4893 of")
+        self.set_figure("xcheck_neg_vrm", NEG_VRM / 2)
+        self.assert_fails(f"neg: V(RM) = {NEG_VRM / 2:.6g} V is {NEG_VRM / 2 / EXPECTED:.4f} of")
 
     # WRONG POLARITY
     def test_swapped_pol_fails(self):
-        self.set_figure("xcheck_pos_pol", 1.2e-05)
-        self.set_figure("xcheck_neg_pol", 3.29998)
+        self.set_figure("xcheck_pos_pol", 4.93e-09)
+        self.set_figure("xcheck_neg_pol", 3.3)
         text = self.assert_fails("pos: POL is low at V_cell = +0.600 V, expected high")
         self.assertIn("neg: POL is high at V_cell = -0.600 V, expected low", text)
 
@@ -115,14 +118,14 @@ class CopyCrosscheckTest(unittest.TestCase):
     # EXTRACTED AND SCHEMATIC FIGURES
     def test_extracted_figure_is_judged_before_schematic(self):
         self.report["figures"]["spec.xcheck_pos_vrm"] = 0.5902
-        self.set_figure("xcheck_pos_vrm", 2 * 0.58791)
+        self.set_figure("xcheck_pos_vrm", 2 * POS_VRM)
         code, text = self.run_check()
         self.assertEqual(code, 0, text)
         self.assertIn("V(RM) = 0.5902 V from spec.xcheck_pos_vrm,", text)
 
     def test_wrong_extracted_figure_fails_beside_good_schematic(self):
-        self.report["figures"]["spec.xcheck_pos_vrm"] = 2 * 0.58791
-        self.assert_fails("pos: V(RM) = 1.17582 V is 1.9597 of")
+        self.report["figures"]["spec.xcheck_pos_vrm"] = 2 * POS_VRM
+        self.assert_fails(f"pos: V(RM) = {2 * POS_VRM:.6g} V is {2 * POS_VRM / EXPECTED:.4f} of")
 
     def test_extracted_figures_alone_pass(self):
         figures = self.report["figures"]
@@ -130,7 +133,7 @@ class CopyCrosscheckTest(unittest.TestCase):
             figures[f"spec.xcheck_{name}"] = figures.pop(f"spec.xcheck_{name}.schematic")
         code, text = self.run_check()
         self.assertEqual(code, 0, text)
-        self.assertIn("POL = 1.2e-05 V from spec.xcheck_neg_pol\n", text)
+        self.assertIn("POL = 4.93e-09 V from spec.xcheck_neg_pol\n", text)
 
     # BROKEN REPORT
     def test_missing_key_fails(self):
@@ -138,7 +141,7 @@ class CopyCrosscheckTest(unittest.TestCase):
         self.assert_fails("neither spec.xcheck_neg_pol nor spec.xcheck_neg_pol.schematic")
 
     def test_non_number_fails(self):
-        self.set_figure("xcheck_pos_vrm", "0.58791")
+        self.set_figure("xcheck_pos_vrm", str(POS_VRM))
         self.assert_fails("spec.xcheck_pos_vrm.schematic is not a number")
 
     def test_null_figure_fails(self):
