@@ -28,7 +28,7 @@ prints the open rows of `signoff/pending`.
 |---|---|
 | Magic 8.3 | the generators, and GDS output |
 | `signoff` | the project's sign-off: KLayout and Magic DRC, netgen LVS, Magic extraction and the ngspice benches over corners and mismatch |
-| ngspice | benches, through `signoff`, and the logic cells' characterisation |
+| ngspice | benches, through `signoff`, the logic cells' characterisation and the copy cross-check |
 | Yosys | synthesis of the mode logic onto the logic cells |
 | Icarus Verilog | the mode logic's tests and the logic bench's vectors |
 | KLayout (the `klayout` Python module of `$PYTHON_EXE`) | the project's own layout checks |
@@ -46,7 +46,7 @@ is not a sign-off.
 | `cells/` | sized primitive instances (a short Tcl call and a SPICE schematic each), and the SPICE schematics of the potentiostat's sub-blocks |
 | `blocks/` | the sub-block layouts, each assembled from primitive instances by `blocks/NAME/layout.tcl`, the shared wiring helpers in `blocks/lib.tcl`, and the potentiostat's floorplan |
 | `benches/` | ngspice decks that `signoff` runs on the extracted netlists |
-| `checks/` | the project's own layout checks: guard-ring containment and ring strap resistance |
+| `checks/` | the project's own checks: guard-ring containment and ring strap resistance on the layouts, and the copy cross-check, which compares the dc bench's V(RM) and POL in the sign-off report with the cell current of a separate ngspice run (`make crosscheck`) |
 | `rtl/`, `synth/` | the mode logic, its synthesis script and the writer of its transistor netlist |
 | `lib/` | the logic cells' characteriser and its Liberty files, one per corner |
 | `signoff/` | configurations, the locked limits and the pending list |

@@ -58,6 +58,37 @@ quarter to the mirror rows. The drawn mirror instances measure 10,814 um2 (`mirr
 and 10,198 um2 (`mirror_p`), both in two folded rows, against 4,000 um2 and 4,600 um2 in
 the plan's area table. The floorplan note gives the core this leads to.
 
+### Copy cross-check
+
+No other row re-simulates the copy figure of the dc bench, so `checks/copy_crosscheck.py`
+compares it with a simulation that shares nothing with the block. It runs after
+`signoff run signoff/potentiostat.toml` (in `make signoff` and `make test`, or alone as
+`make crosscheck`) and reads four figures that the dc bench records at tt as stretch rows:
+V(RM) and V(POL) at one point per polarity. A second ngspice run holds RE at VIN and WE at
+VCM with ideal sources across the cell of `tests/cases/glucose_cell.spice` and gives I_WE.
+
+| Point | VIN | MODE | V_cell | I_WE from the second run | POL |
+|---|---|---|---|---|---|
+| positive | 1.05 V | 01 | +0.6 V | 600 nA out of WE | high |
+| negative | 2.25 V | 10 | -0.6 V | 600 nA into WE | low |
+
+V(RM) must be positive and within 6 % of |I_WE| x 1 MOhm, and POL must lie above 90 % of
+VDD or below 10 % of VDD as the sign of V_cell asks. The 6 % is the sum of R_M at tt
+against its nominal value (+0.2 %, 1.002 MOhm at 325 Ohm per square), three sigma of its
+mismatch (0.2 %), the copy error row (3 %) and the RE error row at 0.6 V (10 mV, 1.7 %),
+rounded up. A reversed copy, a swapped POL and a factor of two fail it, and so does a
+missing report, figure or ngspice, or a second run that fails. The check judges the
+extracted figure (`spec.NAME`) when the report holds one, else the schematic figure
+(`spec.NAME.schematic`), and prints which.
+
+Note that the kit's ngspice library (`libs.tech/ngspice/sky130.lib.spice`) gives R_M as
+979 kOhm at tt, 2.1 % lower, because its `res_high_po` model is not the one signoff
+includes (`libs.tech/combined`). Before the dc bench recorded the two points, a two-point
+deck on the dc bench's forced-mode set-up, run with `signoff run` on the schematics at tt
+from a scratch configuration, gave V(RM) of 0.60143 V and 0.60094 V, which the check
+passed at 1.0024 and 1.0016 of |I_WE| x 1 MOhm. No other row checks R_M itself, since the
+copy error is measured by the ammeter between IOUT and RM.
+
 ### Return mirror layout
 
 `blocks/return_mirror/layout.tcl` draws the cell from device rows. The two rows of 10/20 um
