@@ -83,11 +83,12 @@ extracted figure (`spec.NAME`) when the report holds one, else the schematic fig
 
 Note that the kit's ngspice library (`libs.tech/ngspice/sky130.lib.spice`) gives R_M as
 979 kOhm at tt, 2.1 % lower, because its `res_high_po` model is not the one signoff
-includes (`libs.tech/combined`). Before the dc bench recorded the two points, a two-point
-deck on the dc bench's forced-mode set-up, run with `signoff run` on the schematics at tt
-from a scratch configuration, gave V(RM) of 0.60143 V and 0.60094 V, which the check
-passed at 1.0024 and 1.0016 of |I_WE| x 1 MOhm. No other row checks R_M itself, since the
-copy error is measured by the ammeter between IOUT and RM.
+includes (`libs.tech/combined`). The dc bench of `1bd2db4`, run with `signoff run` on the
+schematics at tt from a configuration that held only that bench and the four rows, gave
+V(RM) of 0.60143 V and 0.60094 V, which the check passed at 1.0024 and 1.0016 of
+|I_WE| x 1 MOhm. With R_M cut to 14 strips in the same run, V(RM) fell to 0.30 V and the
+check failed at 0.501. No other row sees that fault, because the copy error is measured
+by the ammeter between IOUT and RM, so R_M is checked by this check alone.
 
 ### Return mirror layout
 
