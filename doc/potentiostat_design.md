@@ -86,7 +86,7 @@ Note that the kit's ngspice library (`libs.tech/ngspice/sky130.lib.spice`) gives
 includes (`libs.tech/combined`). The dc bench of `1bd2db4`, run with `signoff run` on the
 schematics at tt from a configuration that held only that bench and the four rows, gave
 V(RM) of 0.60143 V and 0.60094 V, which the check passed at 1.0024 and 1.0016 of
-|I_WE| x 1 MOhm. With R_M cut to 14 strips in the same run, V(RM) fell to 0.30 V and the
+|I_WE| x 1 MOhm. With R_M cut to 14 strips in a second such run, V(RM) fell to 0.30 V and the
 check failed at 0.501, while the copy error stayed at 0.076 %. The copy error is measured
 by the ammeter between IOUT and RM, so no row sees R_M and this check alone covers it.
 
