@@ -17,8 +17,10 @@ build/gds/%.gds: cells/%.tcl $(PRIMITIVES)
 		|| { tail -n 20 build/logs/$*.magic.log; exit 1; }
 	@test -s $@
 
-# A block is assembled from primitive instances by blocks/NAME/layout.tcl.
-build/gds/%.gds: blocks/%/layout.tcl blocks/lib.tcl $(PRIMITIVES)
+# A block is assembled from primitive instances by blocks/NAME/layout.tcl, with any
+# helpers of its own beside it.
+.SECONDEXPANSION:
+build/gds/%.gds: blocks/%/layout.tcl $$(wildcard blocks/$$*/*.tcl) blocks/lib.tcl $(PRIMITIVES)
 	@mkdir -p build/logs
 	LIMPA_CELL=$< $(MAGIC) primitives/build_cell.tcl </dev/null >build/logs/$*.magic.log 2>&1 \
 		|| { tail -n 20 build/logs/$*.magic.log; exit 1; }

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] place.tcl]
+source [file join [file dirname [info script]] .. lib.tcl]
 source [file join [file dirname [info script]] .. .. primitives cc_pair.tcl]
 
 set top comparator

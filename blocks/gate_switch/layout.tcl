@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] .. comparator place.tcl]
+source [file join [file dirname [info script]] .. lib.tcl]
 
 set top gate_switch
 lp::start_cell $top
