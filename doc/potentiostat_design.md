@@ -571,8 +571,22 @@ the ring sides.
 The box is 7.99 x 34.67 um (277 um2) against the floorplan's estimate of 20 x 15 um. It
 passes drc, lvs (10 devices, 7 ports) and pex (61.5 fF of wiring) in
 `signoff run signoff/potentiostat.toml --only drc,lvs,pex`. In the floorplan's top
-shelf it raises nothing, because `rm` there stands 44.5 um tall. The cell has no bench of
-its own, and the potentiostat benches were not run on it.
+shelf it raises nothing, because `rm` there stands 44.5 um tall.
+
+The `gate_switch` bench runs on the extracted cell. OTA is swept from 0.3 V to 3.0 V in
+each steering state while the enabled gate gives 1 uA to a test source, and the gate that
+is off is pulled 1 uA away from its rail. `signoff sim signoff/potentiostat.toml
+gate_switch` on `0d6cc35` with this bench gave the figures below, the same on the
+schematic.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| pass-gate resistance at 1 uA | at most 25 kOhm | 4.17 kOhm | ss_cold |
+| offset of the gate that is off | at most 30 mV | 8.6 mV | sf_hot |
+
+With the 6.3 pF of the positive driver's gate, 25 kOhm puts the switch's pole at 1 MHz,
+300 times the loop's highest crossover. An offset of 30 mV at most doubles the
+subthreshold current of the driver that is off at 85 C.
 
 ## Mode logic
 
