@@ -576,7 +576,7 @@ shelf it raises nothing, because `rm` there stands 44.5 um tall.
 The `gate_switch` bench runs on the extracted cell. OTA is swept from 0.3 V to 3.0 V in
 each steering state while the enabled gate gives 1 uA to a test source, and the gate that
 is off is pulled 1 uA away from its rail. `signoff sim signoff/potentiostat.toml
-gate_switch` on `0d6cc35` with this bench gave the figures below, the same on the
+gate_switch` on the tree of `3fbc645` gave the figures below, the same on the
 schematic.
 
 | Row | Limit | Worst | Where |
