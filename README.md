@@ -44,7 +44,7 @@ is not a sign-off.
 |---|---|
 | `primitives/` | one Magic Tcl generator per primitive, and their shared helpers |
 | `cells/` | sized primitive instances (a short Tcl call and a SPICE schematic each), and the SPICE schematics of the potentiostat's sub-blocks |
-| `blocks/` | the sub-block layouts, each assembled from primitive instances by `blocks/NAME/layout.tcl`, the shared wiring helpers in `blocks/lib.tcl`, and the potentiostat's floorplan |
+| `blocks/` | the sub-block layouts, each assembled from primitive instances by `blocks/NAME/layout.tcl`, the shared wiring and row-placement helpers in `blocks/lib.tcl`, and the potentiostat's floorplan |
 | `benches/` | ngspice decks that `signoff` runs on the extracted netlists |
 | `checks/` | the project's own checks: guard-ring containment and ring strap resistance on the layouts, and the copy cross-check, which compares the dc bench's V(RM) and POL in the sign-off report with the cell current of a separate ngspice run (`make crosscheck`) |
 | `rtl/`, `synth/` | the mode logic, its synthesis script and the writer of its transistor netlist |
