@@ -788,6 +788,28 @@ The OTA bench feeds IBIAS from an ideal 1 uA source. In the block the bias gives
 The op-amp gain stretch row is missed, as the plan expected: the gain is held near 50 dB
 on purpose to keep the loop stable.
 
+## Supply range and PSRR
+
+The `supply` bench repeats the forced-mode operating points of the dc bench at VDD of
+2.4 V and 3.6 V, with VCM at VDD/2 and VIN 0.1 V, 0.3 V and 0.5 V to either side of it.
+The `psrr` bench puts a 100 Hz ripple on the block's VDD alone, with VCM and VIN held
+still, and reads it at RE at VIN = 1.05 V and 2.25 V. Both feed stretch rows. The figures
+below are from `signoff sim signoff/potentiostat.toml supply --schematic` and `... psrr
+--schematic` on the tree of `649a3b8`.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| RE error, VDD 2.4 V and 3.6 V | at most 10 mV | 0.68 mV | ff_hot, 3.6 V |
+| copy error, VDD 2.4 V and 3.6 V | at most 3 % | 0.096 % | fs_cold, 3.6 V |
+| PSRR at RE, 100 Hz | recorded | 76.2 dB | ss_cold, negative path |
+
+The plan expected the supply-range rows to miss at 2.4 V and the slow cold corner, where
+VCM of 1.2 V lies outside the ranges of the comparator's NMOS pair and the OTA's PMOS pair.
+In the forced modes the comparator takes no part, and the OTA's active pair still held RE
+within 0.25 mV there. Auto mode at 2.4 V is not run. The negative path rejects the ripple
+about 10 dB less than the positive one at every corner, because its PMOS driver's source
+is VDD itself.
+
 ## Half-width copy cascode
 
 The fault `cascode_half_width` halves both fingers of MN6's cascode and leaves MN5's
