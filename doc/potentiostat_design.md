@@ -807,8 +807,8 @@ The plan expected the supply-range rows to miss at 2.4 V and the slow cold corne
 VCM of 1.2 V lies outside the ranges of the comparator's NMOS pair and the OTA's PMOS pair.
 In the forced modes the comparator takes no part, and the OTA's active pair still held RE
 within 0.25 mV there. Auto mode at 2.4 V is not run. The negative path rejects the ripple
-about 10 dB less than the positive one at every corner, because its PMOS driver's source
-is VDD itself.
+about 10 dB less than the positive one at every corner. Its driver is the PMOS whose
+source is VDD, which we take to be the cause, but it was not traced further.
 
 ## Half-width copy cascode
 
