@@ -839,8 +839,12 @@ row of the mirror is locked and was not thinned to catch it.
 - These plan items are not rows of the specification, so they stand here and not in
   `signoff/pending`, whose rows the lock allows only from its own list.
 - The floorplan predicts a core of 72,100 um2 against the 36,000 um2 row (see the floorplan note).
-- The bias current follows VDD at about 15 % per volt, which the supply-range stretch rows
-  will show.
+- The bias current follows VDD at about 15 % per volt. The supply-range rows hold in the
+  forced modes at 2.4 V and 3.6 V (see Supply range and PSRR), and auto mode was not run
+  at either end.
+- No planted fault runs the copy cross-check end to end in CI. Its unit tests cover a
+  reversed copy, a swapped POL and a factor of two, and one run with R_M at half length
+  failed it (see Copy cross-check).
 - Leaving power-down for force positive at VIN = 1.2 V, RE needs about 10 ms to come
   within 10 mV (`powerdown_release_time`, 9.7 ms to 11.5 ms over the corners), because
   the OTA slews the 3.6 uF of the counter electrode.
