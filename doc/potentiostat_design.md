@@ -848,13 +848,22 @@ row of the mirror is locked and was not thinned to catch it.
 - Leaving power-down for force positive at VIN = 1.2 V, RE needs about 10 ms to come
   within 10 mV (`powerdown_release_time`, 9.7 ms to 11.5 ms over the corners), because
   the OTA slews the 3.6 uF of the counter electrode.
-- CI time is over its 45-minute bound. `.ci/run` on a clean clone of `6a8cf97`, pinned to
-  two cores (`taskset -c 0,1`), took 3,166 s (52.8 min), of which the potentiostat's rows
-  took 2,713 s and its faults 260 s. The rows cost about 90 core-minutes: select 1,595
-  core-seconds (35 runs of 46 s), logic on the extracted cell 966 (5 runs of 193 s),
-  comparator 730, dc 605, OTA 565, copy 286, auto 237 and wake 235. The same run before
-  this issue's layouts took 2,501 s. Of each top-level run, about 13 s goes to ngspice's
-  subcircuit and parameter expansion, which grows with the square of the kit device
-  instances (0.3 s for a deck with one comparator, 7.3 s with six and 30.6 s with twelve,
-  ngspice-45 with `rusage all`), and the top's 847 instances pay it on every one of the
-  150 top-level runs.
+- CI time is over its 45-minute bound. `.ci/run` on a clean clone of `2cc4c9a`, pinned to
+  two cores (`taskset -c 0,1`), took 2,880 s (48.0 min), of which the potentiostat's rows
+  took 2,395 s and its faults 298 s. The rows cost 4,765 core-seconds: select 1,378
+  (35 runs of 39 s), logic on the extracted cell 835 (5 runs of 167 s), comparator 666,
+  dc 589, OTA 504, copy 261, wake 169 and auto 155, from the file times of each run's
+  deck and log. Nearly all of a run is device evaluation. A select run takes about 3,800
+  time points and 17,000 Newton iterations of 1.3 ms, and most time points follow the
+  0.2 ns CLK edges, where ngspice starts its step again from a small value. Subcircuit
+  expansion takes 1.1 s of it under signoff's ngspice settings (`ng_nomodcheck`,
+  `ngbehavior=hsa`). The 13 s per run reported here before came from runs made without
+  those settings, so it was wrong. These were tried and not kept:
+  - KLU made the logic run 20 % slower, with 60 % more iterations.
+  - Gear integration made the select run 60 % slower and changed its comparator count.
+  - 1 ns CLK edges cut the select run's time points by 10 %, but the edges stay at
+    0.2 ns for the reason given above.
+  - Coarser time steps in the comparator bench saved 19 % of it and moved its trip
+    points by 0.04 mV.
+  - A DC sweep in place of the dc bench's separate operating points took four times as
+    long, because ngspice fell back on gmin stepping at the sweep's points too.
