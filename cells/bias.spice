@@ -6,14 +6,7 @@ XINVN PDB PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
 
 * REFERENCE
 XN1 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
-XN2A PB NB RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
-XN2B PB NB RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
-XN2C PB NB RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
-XN2D PB NB RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
-XN2E PB NB RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
-XN2F PB NB RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
-XN2G PB NB RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
-XN2H PB NB RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
+XN2A PB NB RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 m=8 mult=8
 XP1 NB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 XP2 PB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 
@@ -55,8 +48,7 @@ XIRET IRET PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
 
 * VCN REPLICA
 XSRCN VCN PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
-XCASN1 VCN VCN RN VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16
-XCASN2 VCN VCN RN VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16
+XCASN1 VCN VCN RN VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 m=2 mult=2
 XRN1 RN RN1 VSS sky130_fd_pr__res_high_po w=0.35 l=18.5
 XRN2 RN1 RN2 VSS sky130_fd_pr__res_high_po w=0.35 l=18.5
 XRN3 RN2 RN3 VSS sky130_fd_pr__res_high_po w=0.35 l=18.5
@@ -73,8 +65,7 @@ XRN13 RN12 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18.5
 
 * VCP REPLICA
 XSINKP VCP NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
-XCASP1 VCP VCP RP VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=8
-XCASP2 VCP VCP RP VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=8
+XCASP1 VCP VCP RP VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=8 m=2 mult=2
 XRP1 VDD RP1 VSS sky130_fd_pr__res_high_po w=0.35 l=18.5
 XRP2 RP1 RP2 VSS sky130_fd_pr__res_high_po w=0.35 l=18.5
 XRP3 RP2 RP3 VSS sky130_fd_pr__res_high_po w=0.35 l=18.5

@@ -1,43 +1,12 @@
 .subckt comparator VIN VCM IB PD CMP READY VDD VSS
 
 * BIAS MIRROR
-XBIAS1 IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8
-XBIAS2 IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8
+XBIAS1 IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=2 mult=2
 XTAIL TAIL IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8
 
 * INPUT PAIR
-XA1 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA2 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA3 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA4 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA5 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA6 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA7 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA8 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA9 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA10 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA11 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA12 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA13 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA14 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA15 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XA16 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB1 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB2 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB3 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB4 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB5 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB6 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB7 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB8 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB9 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB10 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB11 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB12 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB13 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB14 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB15 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
-XB16 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15
+XA1 FIRST VIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15 m=16 mult=16
+XB1 DIODE VCM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.15 m=16 mult=16
 
 * LOAD
 XLOADD DIODE DIODE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20

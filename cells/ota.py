@@ -34,6 +34,13 @@ def num(value):
     return f"{value:g}"
 
 
+# Parallel fingers of one device are a single kit instance with m. The kit scales its
+# mismatch by 1/sqrt(mult), so mult = m keeps the spread of the separate fingers, and
+# the top-level decks stay smaller.
+def parallel(fingers):
+    return f" m={fingers} mult={fingers}" if fingers > 1 else ""
+
+
 class Netlist:
     def __init__(self):
         self.lines = []
@@ -45,8 +52,7 @@ class Netlist:
 
     def mos(self, prefix, kind, d, g, s, size, fingers=1):
         model, body = (NFET, "VSS") if kind == "n" else (PFET, "VDD")
-        for _ in range(fingers):
-            self.add(prefix, f"{d} {g} {s} {body} {model} w={num(size[0])} l={num(size[1])}")
+        self.add(prefix, f"{d} {g} {s} {body} {model} w={num(size[0])} l={num(size[1])}{parallel(fingers)}")
 
     def chain(self, prefix, kind, a, b, g, size, count, inner):
         """Devices or strips in series from a to b, inner nodes inner_1..."""
@@ -119,16 +125,12 @@ def cell():
     n.mos("TN", "n", "TN", "NTG", "VSS", un, z["tail"])
 
     n.gap("PMOS PAIR")
-    for _ in range(10):
-        n.add("PA", f"X1 INP TP VDD {PFET} w=24 l=1")
-    for _ in range(10):
-        n.add("PB", f"X2 INN TP VDD {PFET} w=24 l=1")
+    n.add("PA", f"X1 INP TP VDD {PFET} w=24 l=1{parallel(10)}")
+    n.add("PB", f"X2 INN TP VDD {PFET} w=24 l=1{parallel(10)}")
 
     n.gap("NMOS PAIR")
-    for _ in range(4):
-        n.add("NA", f"Y1 INP TN VSS {NFET} w=24 l=1.15")
-    for _ in range(4):
-        n.add("NB", f"Y2 INN TN VSS {NFET} w=24 l=1.15")
+    n.add("NA", f"Y1 INP TN VSS {NFET} w=24 l=1.15{parallel(4)}")
+    n.add("NB", f"Y2 INN TN VSS {NFET} w=24 l=1.15{parallel(4)}")
 
     n.gap("TOP SOURCES")
     n.lines.append("* XTX carry the NMOS pair's current and are on only while that pair is.")
