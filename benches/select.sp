@@ -73,7 +73,9 @@ Xdut vdd 0 vin cm re ce iout rm pol mode1 mode0 clk rstn potentiostat
 Vpositive positive 0 pwl(0 1 33u 1 33.002u 0)
 Vchosen chosen 0 pwl(0 0 12u 0 12.002u 1 30u 1 30.002u 0 46u 0 46.002u 1)
 
-.tran 1u 59.4u 0.4u
+* The step is held to 50 ns. After a step of 126 ns between CLK edges, one mismatch
+* sample lost the states of two idle flip-flops in the next step of 1.8 ns.
+.tran 1u 59.4u 0.4u 50n
 
 .control
 run

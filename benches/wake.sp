@@ -65,7 +65,9 @@ Xdut vdd 0 vin cm re ce iout rm pol mode1 mode0 clk rstn potentiostat
 Vpositive positive 0 pwl(0 0 30u 0 30.002u 1)
 Vasleep asleep 0 pwl(0 1 10u 1 10.002u 0 30u 0 30.002u 1 40u 1 40.002u 0)
 
-.tran 1u 59.4u 0.4u
+* The step is held to 50 ns. After a step of 126 ns between CLK edges, one mismatch
+* sample lost the states of two idle flip-flops in the next step of 1.8 ns.
+.tran 1u 59.4u 0.4u 50n
 
 .control
 run
