@@ -377,27 +377,397 @@ later runs change the sources with alter, because each reset reloads the kit's m
 
 ### Results on the schematic
 
-The figures below are from `.ci/run` on a clean clone of `2cc4c9a`
-(`build/signoff/potentiostat/spec/values.csv`). The top level has no layout, so every row
-held on the block `potentiostat` runs on the schematics of all its sub-blocks, with the
-paths forced through MODE in the dc, copy and loop benches. The rows of the bias,
-comparator, OTA and mode logic run on their extracted cells.
+The comparator rows are in `signoff/potentiostat.toml`. The first two tables come from
+`signoff sim signoff/potentiostat.toml comparator --schematic -j 1`, which runs the five
+corners and 30 samples at each of the three corners of the mismatch rows. The third
+comes from the same command with `--samples 0 --at ib=0.8u,1.14u`.
+
+At the five corners:
+
+| Figure | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| trip_up_mv | | 2.68 | 1.92 | 3.44 | 3.36 | 1.92 |
+| trip_down_mv | | -3.24 | -2.36 | -4.08 | -4.04 | -2.40 |
+| offset_mv | | -0.28 | -0.22 | -0.32 | -0.34 | -0.24 |
+| hysteresis_mv | 2 to 10 | 5.92 | 4.28 | 7.52 | 7.40 | 4.32 |
+| trip_worst_mv | at most 20 | 3.24 | 2.36 | 4.08 | 4.04 | 2.40 |
+| delay_us | at most 5 | 0.64 | 0.53 | 0.74 | 0.70 | 0.57 |
+| ready_margin_us | above 0 | 3.93 | 4.79 | 3.48 | 3.45 | 5.09 |
+| idd_ua | at most 3 | 1.84 | 1.84 | 1.84 | 1.82 | 1.86 |
+| idd_pd_na | at most 10 | 0.17 | 0.15 | 0.40 | 0.70 | 0.15 |
+| wrong_far | 0 | 0 | 0 | 0 | 0 | 0 |
+| wrong_at_ready | 0 | 0 | 0 | 0 | 0 | 0 |
+| ready_threshold_ua | recorded | 0.41 | 0.49 | 0.39 | 0.33 | 0.57 |
+
+With 30 samples at the three corners of the mismatch rows:
+
+| Figure | tt | ss_cold | fs_cold |
+|---|---|---|---|
+| trip_worst_mv, worst sample (limit 20) | 5.60 (sample 8) | 4.60 (sample 8) | 4.64 (sample 8) |
+| offset_mv, mean and sigma | -0.45, 1.14 | -0.39, 1.09 | -0.39, 1.11 |
+| hysteresis_mv, range (limit 2 to 10) | 5.72 to 6.12 | 4.11 to 4.47 | 4.16 to 4.51 |
+| ready_margin_us, least (above 0) | 3.59 (sample 21) | 4.36 (sample 21) | 4.54 (sample 21) |
+| delay_us, most | 0.68 | 0.57 | 0.61 |
+| idd_ua, most | 1.87 | 1.88 | 1.90 |
+| wrong_far and wrong_at_ready, most | 0 | 0 | 0 |
+
+At all five corners, at the ends of the bias block's ICMP range:
+
+| Figure | Worst | Where |
+|---|---|---|
+| trip_worst_mv | 4.08 | ff_hot, 0.8 uA |
+| hysteresis_mv | 4.28 to 7.52 | ss_cold at 1.14 uA, ff_hot at 0.8 uA |
+| delay_us | 0.91 | ff_hot, 0.8 uA |
+| ready_margin_us | 2.80 | sf_hot, 1.14 uA |
+| idd_ua | 2.10 | fs_cold, 1.14 uA |
+| idd_pd_na | 0.70 | sf_hot |
+| wrong_far, wrong_at_ready | 0 | every run |
+
+With `--corner tt,ss_cold --samples 0 --at vdd=2.4,3.6`, outside the rows and on the
+schematic with four 24 um fingers a device, the comparator
+still decides at 2.4 V (trip_worst_mv 3.40 and 2.52, ready margin 1.69 us and 2.31 us).
+The READY threshold follows VDD, because the chain's current does, from 0.17 uA at 2.4 V
+to 0.52 uA (tt) and 0.61 uA (ss_cold) at 3.6 V.
+
+A run takes about 6 s of CPU, so the five corners and 90 samples cost about 10
+core-minutes.
+
+### Layout
+
+`blocks/comparator/layout.tcl` draws the cell from the primitives alone. The input pair
+is a `cc_pair` instance in its own p-tap ring at the bottom left. It holds the
+96/1.15 um of each device as sixteen 6 um fingers in the 2 x 16 common-centroid form,
+which keeps it no taller than the NMOS ring beside it. The schematic has the same
+fingers. The NMOS rows share one
+p-tap ring, and the PMOS rows one n-well ring that spans the whole cell above both.
+
+| Row | Devices | Pattern |
+|---|---|---|
+| units | IB diode and tail, 2/8 um | `DBTBD` |
+| sinks | second-stage sink and READY copy, two units in series each | `DVUCED` |
+| delay | READY delay gate, 10/10 um | `X`, bare |
+| hysteresis | the 1/18 um stack, two rows of three | `ABC`, bare |
+| small NMOS | inverter NMOS, power-down clamps, hysteresis switches | three short rows |
+| load | the 4/20 um mirror | `DABD` |
+| second stage | 1/5 um PMOS | `S`, bare |
+| READY chain | sixteen 0.42/20 um PMOS, four rows of four | `ABCE`, bare |
+| small PMOS | inverter PMOS, power-down devices | two short rows |
+
+The delay gate, the hysteresis stack, the second stage and the READY chain match
+nothing. Their rows therefore have bare ends with no dummies, and the nodes inside
+each stack have neither contact nor track (`-inner`). The unit mirror and the load keep
+full dummies.
+
+Every net runs on metal4 columns, with a via stack down to each track of the net that a
+column crosses. Metal3 lanes cross the middle of a row's diffusion, where no stack lies,
+or run along a track of their own net, to reach a column from a row it does not cross.
+VIN, VCM, IB and PD are metal4 pins on the bottom edge, CMP and READY metal4 pins on the
+top edge, and VSS and VDD the metal1 of the bottom and top ring sides.
+
+The box is 90.97 x 47.33 um (4,305 um2). It passes drc, lvs (52 devices, 8 ports) and
+pex (678 fF of wiring) in `signoff run signoff/potentiostat.toml --only drc,lvs,pex`.
+The 848 um2 of gate fill 0.20 of the box. That is 2.9 times the 1,500 um2 of the plan's
+area table, but the box is lower than the OTA's estimate in its shelf and narrow enough
+to keep that shelf inside the width of `path_pos`. With it `make floorplan` gives a core
+of 469.27 x 158.05 um (74,168 um2), against 477.13 x 158.05 um with the estimate of
+100 x 24 um.
+
+| Part | Row boxes (um2) |
+|---|---|
+| READY chain, four rows | 870 |
+| input pair with its ring | 670 |
+| load | 510 |
+| units and sinks | 430 |
+| hysteresis stack, two rows | 360 |
+| small rows | 140 |
+| delay gate | 120 |
+| rings, spacing and routing | 1,210 |
+
+A first drawing kept the pair's four 24 um fingers and full dummies on every row. It
+measured 123.22 x 62.40 um (7,688 um2), and its READY chain alone took 2,420 um2 in six
+rows.
+
+### Results after extraction
+
+Every figure below comes from `signoff sim signoff/potentiostat.toml comparator -j 1`,
+which simulates the netlist that signoff extracts from the layout, with the rows' own
+corners and samples. The schematic column is the same command with `--schematic`, and it
+repeats the tables above.
+
+| Figure | Limit | Extracted, worst | Where | Schematic, worst |
+|---|---|---|---|---|
+| trip_worst_mv | at most 20 | 4.11 | ff_hot | 4.08 |
+| trip_worst_mv, 30 samples at three corners | at most 20 | 6.08 | tt, sample 23 | 5.60 |
+| hysteresis_mv | 2 to 10 | 4.44 to 7.63 | ss_cold, ff_hot | 4.28 to 7.52 |
+| hysteresis_mv, 30 samples at three corners | 2 to 10 | 4.20 to 6.36 | ss_cold, tt | 4.11 to 6.12 |
+| delay_us | at most 5 | 1.86 | ff_hot | 0.74 |
+| ready_margin_us | above 0 | 4.45 | sf_hot | 3.45 |
+| ready_margin_us, 30 samples at three corners | above 0 | 4.39 | tt, sample 24 | 3.59 |
+| wrong_far, wrong_at_ready | 0 | 0 | every run | 0 |
+| ready_threshold_ua | recorded | 0.33 to 0.57 | sf_hot, fs_cold | 0.33 to 0.57 |
+| idd_ua | at most 3 | 1.86 | fs_cold | 1.86 |
+| idd_pd_na | at most 10 | 0.72 | sf_hot | 0.70 |
+
+With `--samples 0 --at ib=0.8u,1.14u` at all five corners:
+
+| Figure | Extracted, worst | Where | Schematic, worst |
+|---|---|---|---|
+| trip_worst_mv | 4.16 | ff_hot, 0.8 uA | 4.08 |
+| hysteresis_mv | 4.40 to 7.72 | fs_cold at 1.14 uA, ff_hot at 0.8 uA | 4.28 to 7.52 |
+| delay_us | 2.32 | ff_hot, 0.8 uA | 0.91 |
+| ready_margin_us | 3.75 | sf_hot, 1.14 uA | 2.80 |
+| idd_ua | 2.10 | fs_cold, 1.14 uA | 2.10 |
+
+The delay grows by a factor of about 2.5 and stays well inside its row. FIRST now carries
+the drains of the pair (15.8 um2 of diffusion, which the schematic gives no area) and
+47 fF of wiring, 11 fF of it to DIODE. The least ready margin grows by about 1 us. At
+sf_hot, where it is least, READY rises 5.5 us after release against 4.8 us on the
+schematic, since the sense node gains 48 fF of wiring.
+
+The 30-sample offset has a mean of -0.10 mV to -0.05 mV and a sigma of 1.31 mV to
+1.38 mV after extraction, against -0.45 mV to -0.39 mV and 1.09 mV to 1.14 mV on the
+schematic. Sample 8 is the worst on the schematic and sample 23 after extraction, at
+each corner, so the draws land on other devices once extraction has split and
+renumbered them, and the two runs compare only as statistics.
+
+The schematic first had four 24 um fingers a device. The layout's 6 um fingers fall in
+another width bin of the kit's models, which showed in power-down, where the extracted
+cell drew 0.17 nA at tt against 0.07 nA on that schematic. It
+flows from FIRST and DIODE through the pair into the floating tail. In a separate
+ngspice run at that bias (drain 3.3 V, gate 1.65 V, source 1.17 V, tt), sixteen
+6/1.15 um fingers draw 71 pA where four 24/1.15 um fingers draw 29 pA. The schematic
+was then given the layout's fingers, and its power-down current is now 0.17 nA at tt
+and 0.70 nA at sf_hot.
+
+### Open items
+
+- The drawn cell holds 4,305 um2 against 1,500 um2 in the area table (see Layout).
+- READY rises after CMP only by a timing margin (2.8 us at least on the schematic and
+  3.75 us after extraction), set by the 10/10 um gate against the start-up of the load
+  mirror.
+- The READY threshold moves with process, temperature and VDD (0.17 uA to 0.61 uA over
+  the runs above).
+- The hysteresis follows absolute temperature, 4.1 mV at -40 C to 7.5 mV at 85 C.
+- The bench feeds IB from an ideal source. The select, wake and auto benches run the
+  comparator from the bias cell.
+- The supply-current peak while SECOND or the sense node passes mid-supply is not
+  measured.
+
+## Gate switch
+
+The gate switch (`cells/gate_switch.spice`) passes the OTA output to the gate of the
+enabled driver through a transmission gate, and clamps the gate of the other driver to
+its off rail (GN to VSS, GP to VDD). ENP and ENN come from the mode logic, and two
+inverters give their complements. The transmission gates are 2/0.5 um NMOS beside
+4/0.5 um PMOS, and the clamps 1/0.5 um.
+
+`blocks/gate_switch/layout.tcl` places the NMOS in two rows inside a p-tap ring and the
+PMOS in three rows inside an n-well ring above it. Every net has a single metal4 column,
+0.7 um from the next, in an order where neighbouring columns never drop onto
+neighbouring tracks of a row, so their via pads stay 0.3 um apart. OTA, ENP and ENN are
+metal4 pins on the bottom edge, GN and GP on the top edge, and VSS and VDD the metal1 of
+the ring sides.
+
+The box is 7.99 x 34.67 um (277 um2) against the floorplan's estimate of 20 x 15 um. It
+passes drc, lvs (10 devices, 7 ports) and pex (61.5 fF of wiring) in
+`signoff run signoff/potentiostat.toml --only drc,lvs,pex`. In the floorplan's top
+shelf it raises nothing, because `rm` there stands 44.5 um tall.
+
+The `gate_switch` bench runs on the extracted cell. OTA is swept from 0.3 V to 3.0 V in
+each steering state while the enabled gate gives 1 uA to a test source, and the gate that
+is off is pulled 1 uA away from its rail. `signoff sim signoff/potentiostat.toml
+gate_switch` on the tree of `3fbc645` gave the figures below, the same on the
+schematic.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| pass-gate resistance at 1 uA | at most 25 kOhm | 4.17 kOhm | ss_cold |
+| offset of the gate that is off | at most 30 mV | 8.6 mV | sf_hot |
+
+With the 6.3 pF of the positive driver's gate, 25 kOhm puts the switch's pole at 1 MHz,
+300 times the loop's highest crossover. An offset of 30 mV at most doubles the
+subthreshold current of the driver that is off at 85 C.
+
+## Mode logic
+
+The mode logic (`rtl/mode_logic.v`) decodes MODE and filters the comparator. Its ports
+are those of the plan except POL, which is the positive-path enable itself and is taken
+from `en_pos` at the top, so the netlist holds no two ports on one net.
+
+| Port | Direction | Function |
+|---|---|---|
+| `cmp` | input | comparator output, 1 for a positive cell voltage (VIN below VCM) |
+| `mode[1:0]` | input | 00 auto, 01 force positive, 10 force negative, 11 power-down |
+| `clk` | input | filter clock, 10 kHz to 1 MHz |
+| `rst_n` | input | asynchronous reset, active low |
+| `bias_ok` | input | high once the comparator's bias works |
+| `en_pos`, `en_neg` | output | path enables, also POL (`en_pos`) |
+| `pd` | output | power-down |
+
+In the forced modes and in power-down the outputs are a combinational function of MODE.
+In auto mode the comparator is synchronised by two flip-flops and a 3-bit counter counts
+the run of equal samples. The polarity is taken, and the matching path enabled, on the
+fourth equal sample, six CLK edges after the comparator settles. The filter is cleared
+while RSTN is low, in power-down and while `bias_ok` is low, so after any of them both
+paths stay off until four samples of a working comparator have been taken (case 3 of
+the second review). The counter starts at -3, so the two reset values that leave the
+synchroniser first are never counted as samples.
+
+The stand-alone tests (`tests/mode_logic_tb.v`, run by `make rtl-test` on the RTL and on
+the synthesised gates) cover every mode and every change between modes, runs of three
+and four equal samples, chatter at the clock rate and in runs of up to three, leaving
+power-down in auto in both polarities with `bias_ok` late, a comparator still wrong when
+`bias_ok` rises, a bias lost in auto mode and RSTN in every mode. The fault
+`debounce_bypass` lets the raw comparator select the path, and the tests then fail.
+
+Yosys maps the RTL onto the four logic cells (`doc/primitives.md`) with the typical
+Liberty, and `synth/write_spice.py` types out the transistor netlist, committed as
+`cells/mode_logic.spice` and compared with each rebuild. The flip-flop has a clear only,
+so the counter's reset value of 5 is reached through inverters around two flops.
+ABC's default mapper fails on a library without a buffer, so the older `map` command is
+used.
+
+The `logic` bench drives the transistor netlist with the inputs of the testbench's run on
+the RTL, through 0.2 ns edges, and compares its three outputs with the RTL's outputs of
+that same run, 100 ns before each of the 640 rising CLK edges. `make netlist` writes both
+as PWL sources (`benches/logic_stimulus.py`). We first ran the RTL inside ngspice with
+`d_cosim`. Verilator reorders a module's ports there, and with Icarus the digital bridges
+needed a step limit of 20 ns, without which the count of differing samples changed from
+run to run. Plain PWL sources avoid both.
+
+### Flip-flop
+
+The first flip-flop was a transmission-gate master and slave, whose slave took its input
+from the master's storage node. At fs_cold the logic bench found 305 wrong samples on the
+schematic (CI of the previous landing). The slave could write back into the master while
+CB had fallen and C had not yet risen, and the result changed with the time step. The
+flip-flop is now a clocked-inverter (C2MOS) design of 32 devices:
+
+- Master and slave are clocked inverters with clocked-inverter keepers, so a keeper is
+  off whenever its input stage drives, and while both phases are low (or both high)
+  only pull-ups (or pull-downs) conduct. The slave takes the master's clocked output A
+  directly, with no inversion between, so a change of D can't pass both latches during
+  a phase overlap.
+- The master stores through NOR(A, R) and the slave through NAND(T, RN), with R made from
+  RN by an inverter, so both latches hold 0 during reset and a release of RN while CLK is
+  high leaves Q at 0. Q is buffered by an inverter.
+
+With it the logic bench meets its row at all five corners. Over 12 mismatch samples at
+fs_cold two samples still failed with 2 ns input edges (90 and 209 wrong samples). In
+sample 8 the polarity flip-flop lost its state in one time step of 0.6 ns on a CLK edge.
+The same sample kept its state with `reltol=1e-4`, with `method=gear`, with `trtol=1`,
+and with CLK edges of 0.2 ns, and an accurate run of a toggling flip-flop and a held
+flip-flop (`reltol=1e-5`, 0.05 ns step) worked with CLK edges of 10 ns and 30 ns at tt.
+We read this as ngspice's default step control integrating a latch wrongly across a clock
+edge, not as a race of the circuit. Sharp edges cost least (the run grew from 175 s to
+200 s, against twice the time with `reltol=1e-4`). The select bench showed the same loss
+of state in six of 30 samples at tt with 2 ns edges, and in one sample with a 0.2 ns
+pulse source, where ngspice stepped over a whole CLK edge. Every bench that runs CLK
+therefore types it out as PWL corners with 0.2 ns edges (`benches/clock.py`), and the
+select bench then has no wrong sample in 30 samples at tt.
+
+After the schematics took their parallel fingers as one instance (see Results on the
+schematic), sample 1 of the select bench at tt lost the states of the idle `valid` and
+`polarity` flip-flops in one step of 1.8 ns that followed a step of 126 ns, with CLK low
+and the clear high, so both paths were off for four judged samples. With `reltol=1e-4`,
+`trtol=1`, gear integration or a step limit of 50 ns the sample kept them. The select and
+wake benches now hold the step to 50 ns, which costs them no time because the CLK edges
+set most steps, and none of their 40 runs lost a state. The logic, auto and pd benches
+run CLK without that limit.
+
+### Layout
+
+`blocks/mode_logic/place_route.tcl` reads the synthesised netlist (`make` writes it again
+as BLIF) and places the row form of the logic cells (`doc/primitives.md`) in two rows
+with shared rails. The lower row stands upright and the upper row is mirrored top to
+bottom, so both VDD rails face the channel between the rows and both VSS rails lie along
+the ring. Placement is annealed over swaps, moves and left-right flips of cells from a
+fixed seed, so one netlist always gives one layout. The cost is the box area plus a
+little of the wire length.
+
+Routing adds metal3 tracks and metal2 drops to the cells' metal2 pin stripes. A net
+whose pins all lie in one row takes a metal3 track over that row, with its via2 on the
+pin stripes, while tracks remain there. Every other net takes a metal3 track in the
+channel, reached by metal2 drops from the pin stripes. Tracks are shared by left-edge
+assignment, and two drops of different nets from the two rows that would touch fix the
+order of their tracks. Pins of one net in the two rows that stand closer than a via2
+pitch (0.42 um) share one via2 on a metal2 bar.
+
+The p-tap ring abuts the p-tap strips of the VSS rails above and below, where it shares
+them, and metal1 joins each VSS rail to the ring at the row ends. There the ring stands
+1.45 um from the cell boxes, because the thick-oxide marker (HVI) of a row-form NAND2
+reaches 0.53 um past its side and must keep 0.7 um from the ring's (hvi.2a). Two metal1
+straps cross the channel at its ends, where only metal2 and metal3 run, and join the two
+VDD rails. A channel under the 2.0 um HV n-well spacing is filled with n-well, so the
+rows then share one well. Both rows' wells end level with the longer row, because a
+shorter row's well end left a notch of 0.055 um in the HVI beside the filled channel.
+
+Placement is not always found at its best. Over the seeds tried at 24,000 moves the
+channel took 2 to 5 tracks, and 60,000 moves did no better, so the seed is one that gave
+two. Besides the committed layout, the script was run on the netlist of the
+`debounce_bypass` fault at seven seeds and on our netlist at four more, and every one of
+these layouts passed DRC (and LVS where the schematic matched).
+
+The figures below are from the build log and from `signoff run
+signoff/potentiostat.toml --only drc,lvs,pex` on this landing, which found no DRC error.
+
+| Item | Value |
+|---|---|
+| Cells | 8 `dffr`, 18 `nor2`, 12 `inv`, 10 `nand2` |
+| Rows | 95.03 um and 94.37 um |
+| metal3 tracks | 8 over the lower row, 7 over the upper row, 2 in the channel (1.30 um) |
+| Box, ring tap outside | 99.13 um by 16.59 um |
+| Box with the ring's HVI (signoff `mode_logic.area_um2`) | 99.50 um by 16.96 um, 1,688 um2 |
+| Devices and ports matched by LVS | 392 and 11 |
+| Wiring capacitance (signoff `mode_logic.wiring_fF`) | 515 fF |
+
+The floorplan's estimate was 120 um by 29 um (3,480 um2), and the plan's 3,500 um2.
+
+On the extracted cell (`signoff sim signoff/potentiostat.toml logic`, this landing) the
+logic bench finds no differing sample among the 640 at each of the five corners, as on
+the schematic. The extracted netlist holds 1,613 wiring capacitors, and the bench runs
+more slowly on it. On one core the five corners took 16.1 minutes on the extracted cell
+(about 190 s a corner) and 10.3 minutes on the schematic. Two earlier placements of this
+landing took 13.7 and 14.2 minutes, so the time moves by minutes with the layout.
+
+## Results on the schematic
+
+The rows held on the block `potentiostat` run on the schematics of all its sub-blocks,
+because the top level has no layout, with the paths forced through MODE in the dc, copy
+and loop benches. Their figures below are from `signoff sim signoff/potentiostat.toml dc
+loop select wake auto pd copy supply psrr --schematic` on the tree of `8caa1bf`, with the
+select and wake rows from a second such run of those two benches after their step limit.
+The rows of the bias, comparator, OTA and mode logic run on their extracted cells, and
+their figures are from `.ci/run` on a clean clone of `2cc4c9a`, whose layouts and benches
+for those cells are the same.
+
+In the sub-block schematics the parallel fingers of one device are a single kit
+instance with `m` and `mult` both equal to the finger count (for example the OTA's NMOS
+tail, `w=3 l=6 m=28 mult=28`). The kit divides its mismatch by the square root of `mult`,
+so the instance has the spread of the averaged fingers, and every finger keeps the
+layout's width and so its model bin. LVS still compares the total width with the layout.
+A trial with `m=27` on that tail failed it (W = 162 um in the schematic against 168 um).
+The OTA bench on the schematic gave the same figures to five digits at tt and ss_cold
+before and after, except a power-down leakage of 0.23 nA that moved in its fourth digit.
+The top-level decks fell from 782 to 556 kit transistors, and a select run at tt from
+46 s to 34 s (`signoff sim` of that bench alone on one core, before and after). The
+mismatch samples are new draws.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | RE error, forced modes | at most 10 mV | 0.83 mV | ff_hot | schematic |
-| RE error, 30 samples | at most 10 mV | 4.82 mV | tt, sample 12 | schematic |
+| RE error, 30 samples | at most 10 mV | 3.92 mV | tt, sample 30 | schematic |
 | copy error, 100 nA to 1 uA | at most 3 % | 0.083 % | fs_cold | schematic |
 | copy error without mismatch (project row) | at most 0.5 % | 0.083 % | fs_cold | schematic |
-| copy error, 30 samples at tt | at most 3 % | 1.64 % | tt, sample 29 | schematic |
-| copy error at 100 nA, 30 samples at -40 C | at most 3 % | 2.02 % | fs_cold, sample 29 | schematic |
+| copy error, 30 samples at tt | at most 3 % | 1.67 % | tt, sample 27 | schematic |
+| copy error at 100 nA, 30 samples at -40 C | at most 3 % | 2.06 % | fs_cold, sample 27 | schematic |
 | phase margin, 50 nA to 1.15 uA, both polarities | at least 55 deg | 72.4 deg | ss_cold | schematic |
 | gain margin | at least 10 dB | 45.4 dB | ss_cold | schematic |
 | supply current without the cell current | at most 150 uA | 65.4 uA | ff_hot | schematic |
 | wrong selections, auto mode with disturbances | 0 | 0 | every corner | schematic |
 | wrong selections, 30 samples | 0 | 0 | tt | schematic |
 | wrong samples after power-down in auto mode | 0 | 0 | every corner | schematic |
-| samples with the held path on, shorter wake window | at least 5 | 7 | fs_cold | schematic |
+| samples with the held path on, shorter wake window | at least 5 | 7 | ss_cold | schematic |
 | RE error in auto mode | at most 10 mV | 0.63 mV | ff_hot | schematic |
 | copy error in auto mode | at most 3 % | 0.056 % | fs_cold | schematic |
 | supply current in power-down | at most 100 nA | 27.4 nA | sf_hot | schematic |
@@ -415,19 +785,20 @@ comparator, OTA and mode logic run on their extracted cells.
 | OTA power-down current | at most 100 nA | 1.96 nA | sf_hot | extracted |
 | op-amp gain (stretch) | at least 67.8 dB | 47.8 dB | ff_hot, missed | extracted |
 
-The RE error over mismatch reaches 4.82 mV on the block against 3.40 mV on the
+The RE error over mismatch reaches 3.92 mV on the block against 3.40 mV on the
 forced-mode core of the study. The samples are not the same draws, because the block holds
 more devices, so we read the change as the spread of 30 samples around the OTA's offset
 (sigma of about 1.5 mV in the OTA rows) and not as an effect of the comparator or the
 logic.
 
-The copy error's sigma at 100 nA over 30 samples at -40 C is 0.63 % in the positive path
-and 0.72 % in the negative path (`copy_sigma_pos` and `copy_sigma_neg`, same run). On their
-own benches in the same run, `mirror_n` gives 0.71 % and `mirror_p` 0.70 % at -40 C
-(`mirror_n_sigma` and `mirror_p_sigma`). The negative path holds `mirror_p` alone and
-agrees with it. The positive path holds `mirror_n` and the return mirror, yet reads lower
-than `mirror_n` alone. A sigma from 30 samples is uncertain by about 13 %, which covers
-the difference, and we have not looked further.
+The copy error's sigma at 100 nA over 30 samples at -40 C is 0.67 % in the positive path
+and 0.85 % in the negative path (`copy_sigma_pos` and `copy_sigma_neg`). On their own
+benches in the CI run of `2cc4c9a`, `mirror_n` gives 0.71 % and `mirror_p` 0.70 % at
+-40 C (`mirror_n_sigma` and `mirror_p_sigma`, on the extracted mirrors and other draws).
+The positive path holds `mirror_n` and the return mirror, yet reads a little lower than
+`mirror_n` alone, and the negative path reads 20 % above `mirror_p` alone. A sigma from
+30 samples is uncertain by about 13 %, which covers the first difference but only just
+the second, and we have not looked further.
 
 The loop's crossover lies between about 90 Hz (50 nA, 85 C) and 3.3 kHz (1.15 uA,
 -40 C), and the least margin is at VIN = 0.5 V in the positive path at ss_cold, as the
@@ -480,8 +851,10 @@ row of the mirror is locked and was not thinned to catch it.
   their schematic figures and nothing is signed off.
 - Every bench that runs CLK types it out as PWL corners with 0.2 ns edges. With pulse
   sources or 2 ns edges ngspice's default step control lost flip-flop states in some
-  mismatch samples (see Flip-flop). A bench written later with a slow or pulsed CLK can
-  show false selection faults.
+  mismatch samples, and with sharp edges it lost them once after a long step (see
+  Flip-flop). The select and wake benches hold the step to 50 ns. The logic, auto and pd
+  benches do not, and a bench written later with a slow or pulsed CLK can show false
+  selection faults.
 - The flip-flop's tolerance of slow CLK edges was run only on a toggling and a holding
   flip-flop at tt (10 ns and 30 ns edges). The datasheet must still give a CLK edge limit.
 - After power-down is left at ss_cold and fs_cold, the held path comes on 7 samples before
@@ -504,7 +877,10 @@ row of the mirror is locked and was not thinned to catch it.
   the OTA slews the 3.6 uF of the counter electrode.
 - CI time is over its 45-minute bound. `.ci/run` on a clean clone of `2cc4c9a`, pinned to
   two cores (`taskset -c 0,1`), took 2,880 s (48.0 min), of which the potentiostat's rows
-  took 2,395 s and its faults 298 s. The rows cost 4,765 core-seconds: select 1,378
+  took 2,395 s and its faults 298 s. The same on `ce5f626`, which only added the gate
+  switch, supply and PSRR benches (about 100 core-seconds), took 3,336 s (55.6 min), with
+  every top-level transient run about 25 % slower, so the machine's speed moves the time
+  by minutes from run to run. The rows cost 4,765 core-seconds: select 1,378
   (35 runs of 39 s), logic on the extracted cell 835 (5 runs of 167 s), comparator 666,
   dc 589, OTA 504, copy 261, wake 169 and auto 155, from the file times of each run's
   deck and log. Nearly all of a run is device evaluation. A select run takes about 3,800
@@ -514,10 +890,15 @@ row of the mirror is locked and was not thinned to catch it.
   `ngbehavior=hsa`). The 13 s per run reported here before came from runs made without
   those settings, so it was wrong. These were tried and not kept:
   - KLU made the logic run 20 % slower, with 60 % more iterations.
-  - Gear integration made the select run 60 % slower and changed its comparator count.
+  - Gear integration made the select run at tt on the schematics of `2cc4c9a` 60 %
+    slower and changed its comparator count, while sample 1 on the merged schematics ran
+    25 % faster with it. It was not tried further.
   - 1 ns CLK edges cut the select run's time points by 10 %, but the edges stay at
     0.2 ns for the reason given above.
   - Coarser time steps in the comparator bench saved 19 % of it and moved its trip
     points by 0.04 mV.
   - A DC sweep in place of the dc bench's separate operating points took four times as
     long, because ngspice fell back on gmin stepping at the sweep's points too.
+
+  Taking the parallel fingers of the schematics as one instance each (see Results on the
+  schematic) was kept. It cut a select run alone on one core by about a quarter.
