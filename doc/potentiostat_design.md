@@ -792,13 +792,24 @@ more devices, so we read the change as the spread of 30 samples around the OTA's
 logic.
 
 The copy error's sigma at 100 nA over 30 samples at -40 C is 0.67 % in the positive path
-and 0.85 % in the negative path (`copy_sigma_pos` and `copy_sigma_neg`). On their own
-benches in the CI run of `2cc4c9a`, `mirror_n` gives 0.71 % and `mirror_p` 0.70 % at
--40 C (`mirror_n_sigma` and `mirror_p_sigma`, on the extracted mirrors and other draws).
-The positive path holds `mirror_n` and the return mirror, yet reads a little lower than
-`mirror_n` alone, and the negative path reads 20 % above `mirror_p` alone. A sigma from
-30 samples is uncertain by about 13 %, which covers the first difference but only just
-the second, and we have not looked further.
+and 0.85 % in the negative path (`copy_sigma_pos` and `copy_sigma_neg`). In the CI run of
+`2cc4c9a` the mirrors' own benches gave 0.71 % (`mirror_n`) and 0.70 % (`mirror_p`) at
+-40 C over 30 samples. Because the negative path read 20 % above its only mirror, both
+were run again with 100 samples at ss_cold on the tree of `066779a` (`signoff sim
+signoff/potentiostat.toml copy --schematic --corner ss_cold --samples 100`, and `signoff
+sim signoff/primitives.toml mirror_n mirror_p` on the extracted mirrors the same way).
+
+| Sigma at 100 nA, ss_cold, 100 samples | Positive path | Negative path |
+|---|---|---|
+| block, copy bench | 0.68 % | 0.85 % |
+| mirror alone (`mirror_n`, `mirror_p`) | 0.56 % | 0.87 % |
+
+The negative path agrees with `mirror_p`, and the 30-sample figure of 0.70 % was low. The
+positive path holds `mirror_n` and the return mirror, and its 0.68 % lies near their root
+sum. The negative path's sigma is above the plan's budget of 0.74 %, so its three sigma
+and systematic part reach about 2.9 % against the 3 % row. Over these 100 samples the
+block's worst copy error was 2.51 % (sample 91), and `mirror_p`'s own worst 2.21 % against
+its 2.5 % row (sample 97).
 
 The loop's crossover lies between about 90 Hz (50 nA, 85 C) and 3.3 kHz (1.15 uA,
 -40 C), and the least margin is at VIN = 0.5 V in the positive path at ss_cold, as the
