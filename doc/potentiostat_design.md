@@ -877,6 +877,9 @@ row of the mirror is locked and was not thinned to catch it.
 - These plan items are not rows of the specification, so they stand here and not in
   `signoff/pending`, whose rows the lock allows only from its own list.
 - The floorplan predicts a core of 72,100 um2 against the 36,000 um2 row (see the floorplan note).
+- The negative path's copy sigma at 100 nA and -40 C is 0.85 % to 0.87 % over 100 samples,
+  above the plan's budget of 0.74 %, so at three sigma the copy rows keep only about
+  0.1 % of margin (see Results on the schematic).
 - The bias current follows VDD at about 15 % per volt. The supply-range rows hold in the
   forced modes at 2.4 V and 3.6 V (see Supply range and PSRR), and auto mode was not run
   at either end.
