@@ -889,20 +889,27 @@ row of the mirror is locked and was not thinned to catch it.
 - Leaving power-down for force positive at VIN = 1.2 V, RE needs about 10 ms to come
   within 10 mV (`powerdown_release_time`, 9.7 ms to 11.5 ms over the corners), because
   the OTA slews the 3.6 uF of the counter electrode.
-- CI time is over its 45-minute bound. `.ci/run` on a clean clone of `2cc4c9a`, pinned to
-  two cores (`taskset -c 0,1`), took 2,880 s (48.0 min), of which the potentiostat's rows
-  took 2,395 s and its faults 298 s. The same on `ce5f626`, which only added the gate
-  switch, supply and PSRR benches (about 100 core-seconds), took 3,336 s (55.6 min), with
-  every top-level transient run about 25 % slower, so the machine's speed moves the time
-  by minutes from run to run. The rows cost 4,765 core-seconds: select 1,378
-  (35 runs of 39 s), logic on the extracted cell 835 (5 runs of 167 s), comparator 666,
-  dc 589, OTA 504, copy 261, wake 169 and auto 155, from the file times of each run's
-  deck and log. Nearly all of a run is device evaluation. A select run takes about 3,800
-  time points and 17,000 Newton iterations of 1.3 ms, and most time points follow the
-  0.2 ns CLK edges, where ngspice starts its step again from a small value. Subcircuit
-  expansion takes 1.1 s of it under signoff's ngspice settings (`ng_nomodcheck`,
-  `ngbehavior=hsa`). The 13 s per run reported here before came from runs made without
-  those settings, so it was wrong. These were tried and not kept:
+- CI time was over its 45-minute bound until the schematics took their parallel fingers
+  as one instance. `.ci/run` on a clean clone, pinned to two cores (`taskset -c 0,1`),
+  gave these times.
+
+  | Tree | CI | Potentiostat rows | Its faults | Row core-seconds |
+  |---|---|---|---|---|
+  | `2cc4c9a`, fingers apart | 2,880 s (48.0 min) | 2,395 s | 298 s | 4,765 |
+  | `ce5f626`, fingers apart, three small benches more | 3,336 s (55.6 min) | 2,796 s | 350 s | 5,569 |
+  | `e8002f0`, fingers merged | 2,168 s (36.1 min) | 1,829 s | 162 s | 3,632 |
+
+  The second run added about 100 core-seconds of benches, yet every top-level transient
+  run in it was about 25 % slower, so the machine's speed moves the time by minutes from
+  run to run. In the last run the rows cost logic on the extracted cell 842
+  core-seconds, select 702 (35 runs of 20 s), comparator 671, OTA 487 and dc 402, from the
+  file times of each run's deck and log. Nearly all of a run is device evaluation. A
+  select run on the separate fingers took about 3,800 time points and 17,000 Newton
+  iterations of 1.3 ms, and most time points follow the 0.2 ns CLK edges, where ngspice
+  starts its step again from a small value. Subcircuit expansion takes 1.1 s of a run
+  under signoff's ngspice settings (`ng_nomodcheck`, `ngbehavior=hsa`). The 13 s per run
+  reported here before came from runs made without those settings, so it was wrong.
+  These were tried and not kept:
   - KLU made the logic run 20 % slower, with 60 % more iterations.
   - Gear integration made the select run at tt on the schematics of `2cc4c9a` 60 %
     slower and changed its comparator count, while sample 1 on the merged schematics ran
