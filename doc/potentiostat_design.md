@@ -276,7 +276,7 @@ transistor.
 | IB | input | bias current sourced into the pin by the bias block's ICMP output (0.80 uA to 1.14 uA) |
 | PD | input | power-down, active high |
 | CMP | output | 1 when VIN is below VCM (positive cell voltage) |
-| READY | output | 1 once IB carries enough current and CMP has settled, to the mode logic's `bias_ok` |
+| READY | output | 1 once IB carries enough current and CMP has settled after power-down. During a VDD ramp it rises with VDD, before IB flows. To the mode logic's `bias_ok`. |
 | VDD, VSS | supply | 3.3 V and ground |
 
 ### Circuit
@@ -309,7 +309,9 @@ fully on. CMP holds its level over the whole input range.
 READY compares a quarter of IB (the two-unit copy) with 0.1 uA from a chain of sixteen
 0.42/20 um PMOS whose gates are at VSS. While the copy wins, the sense node falls and an
 inverter raises READY. IB must reach 0.33 uA to 0.57 uA, depending on the corner, before
-READY rises, against the bias block's least ICMP of 0.80 uA.
+READY rises, against the bias block's least ICMP of 0.80 uA. This holds on leaving
+power-down. At power-up the sense node starts low, so READY rises with VDD before IB
+flows.
 
 After power-down CMP can be wrong for a short time even when the input is well away from
 VCM. With VIN at VCM - 30 mV, device A starts pulling FIRST down as soon as the tail
@@ -599,7 +601,7 @@ from `en_pos` at the top, so the netlist holds no two ports on one net.
 | `cmp` | input | comparator output, 1 for a positive cell voltage (VIN below VCM) |
 | `mode[1:0]` | input | 00 auto, 01 force positive, 10 force negative, 11 power-down |
 | `clk` | input | filter clock, 10 kHz to 1 MHz |
-| `rst_n` | input | asynchronous reset, active low |
+| `rst_n` | input | asynchronous reset, active low. Hold it low from power-up until VDD has settled. |
 | `bias_ok` | input | high once the comparator's bias works |
 | `en_pos`, `en_neg` | output | path enables, also POL (`en_pos`) |
 | `pd` | output | power-down |
@@ -610,7 +612,10 @@ the run of equal samples. The polarity is taken, and the matching path enabled, 
 fourth equal sample, six CLK edges after the comparator settles. The filter is cleared
 while RSTN is low, in power-down and while `bias_ok` is low, so after any of them both
 paths stay off until four samples of a working comparator have been taken (case 3 of
-the second review). The counter starts at -3, so the two reset values that leave the
+the second review). At power-up READY rises with VDD before the bias current flows, so
+`bias_ok` does not clear the filter then and RSTN must. With RSTN high from power-up the
+filter can start in a state that enables no path, or the wrong one, for as long as the
+comparator stays steady. The counter starts at -3, so the two reset values that leave the
 synchroniser first are never counted as samples.
 
 The stand-alone tests (`tests/mode_logic_tb.v`, run by `make rtl-test` on the RTL and on
